@@ -18,8 +18,10 @@ rsupply supply vdd 0.5
 vvref vref_source 0 {vref}
 xrvref vref_source vref 0 sky130_fd_pr__res_high_po w=5.73 l=2
 
-* logic pins from 1 kohm drivers with 20 ns edges
-vclk clk_source 0 pulse(0 {vdd} 2u 20n 20n 1.98u 4u)
+* logic pins from 1 kohm drivers with 20 ns edges. The clock is a square wave
+* with edges of about 20 ns written as the tanh of a sine, so that it sets no
+* breakpoints: a pulse source cut the step at each of its corners, 13 points an edge
+bclk clk_source 0 v={0.5*vdd}*(1+tanh(64*sin(1.5707963e6*(time-3u))))
 rclk clk_source clk 1k
 vreset reset_source 0 pwl(0 0 {reset_rise} 0 {reset_rise+20n} {vdd})
 rreset reset_source rst_n 1k

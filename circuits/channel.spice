@@ -3,8 +3,7 @@
 
 .subckt channel vdd vss head vref clk rst_n sleep gain_sel crest trough ready
 
-* pin buffers
-xbclk clk vss vss vdd vdd clk_buf sky130_fd_sc_hd__buf_2
+* pin buffers; clk goes straight to the logic, whose own clock tree buffers it
 xbrst rst_n vss vss vdd vdd rst_n_buf sky130_fd_sc_hd__buf_2
 xbslp sleep vss vss vdd vdd sleep_buf sky130_fd_sc_hd__buf_2
 xbgain gain_sel vss vss vdd vdd gain_buf sky130_fd_sc_hd__buf_2
@@ -16,13 +15,14 @@ xbarmc arm_crest vss vss vdd vdd arm_crest_buf sky130_fd_sc_hd__buf_2
 xbarmt arm_trough vss vss vdd vdd arm_trough_buf sky130_fd_sc_hd__buf_2
 
 * calibration logic
-aread [clk_buf rst_n_buf sleep_buf gain_buf cmp_buf arm_crest_buf arm_trough_buf]
+aread [clk rst_n_buf sleep_buf gain_buf cmp_buf arm_crest_buf arm_trough_buf]
 + [d_clk d_rst_n d_sleep d_gain d_cmp d_crest d_trough] to_logic
 aseq [d_clk d_rst_n d_sleep d_gain d_cmp d_crest d_trough]
 + [d_sign d_mag4 d_mag3 d_mag2 d_mag1 d_mag0 d_half d_cal d_ready d_disarm] sar_cal_cosim
 adrive [d_sign d_mag4 d_mag3 d_mag2 d_mag1 d_mag0 d_half d_cal d_ready d_disarm]
 + [l_sign l_mag4 l_mag3 l_mag2 l_mag1 l_mag0 l_half l_cal l_ready l_disarm] from_logic
-.model to_logic adc_bridge in_low={0.45*vdd} in_high={0.55*vdd}
+* one threshold, because an undefined band turns every slow rising edge into two posedges in the logic
+.model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=1n t_fall=1n
 
 * logic outputs into the analog blocks

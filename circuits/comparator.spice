@@ -2,7 +2,8 @@
 
 .subckt comparator_stage vdd vss inp inn nb sleep sleep_b out
 * nfet_01v8_lvt pair for common mode down to 0.83 V at ss_cold; out is high when inn > inp
-xtail tail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xtail tail nb off vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xtail_on off sleep_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xinp d1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xinn o1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xld d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -48,11 +49,17 @@ xctl vlow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * comparators: hi when in > vhigh, lo when in < vlow, cmp when in > vref
 xchi vdd vss vhigh in ibias sleep sleep_b hi comparator_stage
 xclo vdd vss in vlow ibias sleep sleep_b lo comparator_stage
-xccm vdd vss vref in ibias sleep sleep_b zero comparator_stage
+xccm vdd vss vref in ibias zero_off zero_on zero comparator_stage
 
 * wire loads
 xcwin in vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcwref vref vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* the search comparator runs only in cal: outside it the residual leaves in at its trip
+* point, where its output would sit at mid-rail and the kit buffers behind it conduct
+xcali cal vss vss vdd vdd cal_b sky130_fd_sc_hd__inv_1
+xzon sleep cal_b vss vss vdd vdd zero_on sky130_fd_sc_hd__nor2_1
+xzoff zero_on vss vss vdd vdd zero_off sky130_fd_sc_hd__inv_1
 
 * clear on cal, disarm or sleep
 xclr1 cal disarm sleep vss vss vdd vdd clear_b sky130_fd_sc_hd__nor3_1
