@@ -23,6 +23,13 @@ stimuli:
 tables:
 	$(PYTHON) sizing/gmid.py
 
+# the drawn core, from its script
+.PHONY: layout
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py circuits/core.spice circuits/preamp.spice circuits/idac.spice
+	$(PYTHON) layout/core.py
+
 test: logic
 	$(PYTHON) -m pytest -q tests
 
