@@ -62,11 +62,13 @@ def read_columns(path, names):
 
 
 def read_truth(name):
+    """True extrema in cells, their signs, and the local cell (1 at constant speed)."""
     path = STIMULI / f"{name}.truth"
     if not path.exists():
         raise PostError(f"{path} is missing; run benches/stimulus.py")
     table = np.loadtxt(path, comments="#", ndmin=2)
-    return table[:, 0], table[:, 1].astype(int)
+    local = table[:, 2] if table.shape[1] > 2 else np.ones(len(table))
+    return table[:, 0], table[:, 1].astype(int), local
 
 
 def segments(times, limit):
@@ -82,10 +84,13 @@ def expected_bits(name):
     return [f2f.RECORDS[name]]
 
 
-def judge(name, mark_times, mark_signs, true_cells, true_signs, start, cell):
-    """bit_errors and the worst interval error in % of a cell."""
+def judge(name, mark_times, mark_signs, true_cells, true_signs, start, cell, local_cells=None):
+    """bit_errors and the worst interval error in % of the local cell."""
     true_times = start + true_cells * cell
+    local = cell * (np.ones(len(true_cells)) if local_cells is None else np.asarray(local_cells))
     expected = expected_bits(name)
+    # a swipe that changes speed is read as a card reader reads it, following the speed
+    decoder = f2f.decode_tracking if name == "swipe" else f2f.decode
 
     # decode each card on its own, split at the quiet gap between cards
     mark_runs = segments(mark_times, GAP_CELLS * cell)
@@ -93,7 +98,7 @@ def judge(name, mark_times, mark_signs, true_cells, true_signs, start, cell):
     for index, bits in enumerate(expected):
         if index < len(mark_runs):
             a, b = mark_runs[index]
-            errors += f2f.bit_errors(f2f.decode(mark_times[a:b], mark_signs[a:b], cell), bits)
+            errors += f2f.bit_errors(decoder(mark_times[a:b], mark_signs[a:b], cell), bits)
         else:
             errors += len(bits)
     for a, b in mark_runs[len(expected):]:
@@ -106,7 +111,7 @@ def judge(name, mark_times, mark_signs, true_cells, true_signs, start, cell):
             raise f2f.DecodeError("marks and extrema split into different cards")
         for (a, b), (c, d) in zip(mark_runs, true_runs):
             found = f2f.interval_errors(mark_times[a:b], mark_signs[a:b],
-                                        true_times[c:d], true_signs[c:d], cell)
+                                        true_times[c:d], true_signs[c:d], local[c:d])
             worst = max(worst, float(found.max()) if found.size else 0.0)
     except f2f.DecodeError:
         worst = MISSED_PCT
@@ -114,8 +119,8 @@ def judge(name, mark_times, mark_signs, true_cells, true_signs, start, cell):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("long", "short", "two"):
-        raise PostError("usage: decode.py long|short|two")
+    if len(argv) != 2 or argv[1] not in ("long", "short", "two", "swipe"):
+        raise PostError("usage: decode.py long|short|two|swipe")
     name = argv[1]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     record = read_values(folder / "record.txt")
@@ -129,10 +134,10 @@ def main(argv):
     crest = f2f.rising_edges(wave["time"], wave["v(crest)"], level)
     trough = f2f.rising_edges(wave["time"], wave["v(trough)"], level)
     mark_times, mark_signs = f2f.merge_marks(crest, trough)
-    true_cells, true_signs = read_truth(name)
+    true_cells, true_signs, local_cells = read_truth(name)
     true_signs = true_signs * (1 if record["polarity"] > 0 else -1)
     errors, worst = judge(name, mark_times, mark_signs, true_cells, true_signs,
-                          record["record_start"], cell)
+                          record["record_start"], cell, local_cells)
     print(f"marks = {len(mark_times)}")
     print(f"extrema = {len(true_cells)}")
     print(f"bit_errors = {errors}")

@@ -9,18 +9,5 @@ decode_two: two 00000001101000001 cards after one calibration, the second openin
 .model head_emf filesource (file="$ROOT/benches/stimuli/two.pwl" amploffset=[0]
 + amplscale=[{polarity*head_mvpp*1e-3}] timeoffset={record_start} timescale={1/bitrate}
 + timerelative=false amplstep=false)
-.csparam stop_time={record_start+record_cells/bitrate}
-.csparam max_step={0.002/bitrate}
-.csparam record_start={record_start}
-.csparam bitrate={bitrate}
-.csparam vdd={vdd}
-.csparam polarity={polarity}
-.control
-save v(crest) v(trough) v(ready) v(xchannel.out)
-tran $&max_step $&stop_time 0 $&max_step
-set wr_singlescale
-set wr_vecnames
-wrdata marks.txt v(crest) v(trough) v(ready) v(xchannel.out)
-print record_start bitrate vdd polarity > record.txt
-.endc
+.include $ROOT/benches/decode.inc
 .end

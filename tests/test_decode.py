@@ -37,7 +37,7 @@ def write_run(folder, crest_times, trough_times, bitrate=BITRATE, step=0.05e-6, 
 
 
 def true_marks(name, delay=2e-6):
-    cells, signs = decode.read_truth(name)
+    cells, signs, _ = decode.read_truth(name)
     times = START + cells * CELL + delay
     return times, signs
 
@@ -58,16 +58,16 @@ def run_post(folder, name="long"):
 
 def test_records_match_the_plan():
     for name, count in (("long", 22), ("short", 11), ("two", 44)):
-        cells, signs = decode.read_truth(name)
+        cells, signs, _ = decode.read_truth(name)
         assert len(cells) == count
         assert np.all(signs[1:] != signs[:-1]) or name == "two"
     # the second card opens on the polarity that closed the first
-    cells, signs = decode.read_truth("two")
+    cells, signs, _ = decode.read_truth("two")
     assert signs[22] == signs[21]
 
 
 def test_extrema_sit_on_isolated_transitions():
-    cells, _ = decode.read_truth("long")
+    cells, _, _ = decode.read_truth("long")
     # the leading zeros are spaced a full cell, so their extrema are close to the boundaries
     assert np.allclose(np.diff(cells[:6]), 1.0, atol=0.02)
 
@@ -178,3 +178,48 @@ def test_garbled_file_fails(tmp_path, case):
 def test_decoder_known_bits():
     times, signs = f2f.transitions("0110")
     assert f2f.decode(times * CELL, signs.astype(int), CELL) == "0110"
+
+
+def test_swipe_record_slows_by_a_fifth():
+    cells, signs, local = decode.read_truth("swipe")
+    assert len(cells) == 34
+    assert local.min() == pytest.approx(1.0, abs=0.01)
+    assert local.max() == pytest.approx(1.25, abs=0.01)
+    # the slowest stretch lies mid-record
+    assert np.argmax(local) not in (0, len(local) - 1)
+
+
+def test_swipe_truth_decodes_when_following_the_speed():
+    cells, signs, _ = decode.read_truth("swipe")
+    assert f2f.decode_tracking(cells * CELL, signs, CELL) == f2f.RECORDS["swipe"]
+
+
+def test_fixed_windows_lose_a_swipe_that_the_tracking_decoder_follows():
+    # slowing to 60% of full speed over the record puts zeros past the fixed 1.5 cell window
+    times, signs = f2f.transitions("00000000")
+    stretched = times + (1 / 0.6 - 1) * times ** 2 / (2 * times[-1])
+    assert f2f.decode_tracking(stretched * CELL, signs.astype(int), CELL) == "00000000"
+    assert f2f.bit_errors(f2f.decode(stretched * CELL, signs.astype(int), CELL), "00000000") > 0
+
+
+def test_tracking_decoder_known_bits_both_ways():
+    # a record slowing and one speeding up by a fifth over its length
+    for factor in (1.25, 0.8):
+        times, signs = f2f.transitions("0011010000")
+        stretched = times + (factor - 1) * times ** 2 / (2 * times[-1])
+        assert f2f.decode_tracking(stretched * CELL, signs.astype(int), CELL) == "0011010000"
+    # a doubled cell is not a zero
+    times, signs = f2f.transitions("0000")
+    assert f2f.decode_tracking(2 * times * CELL, signs.astype(int), CELL) != "0000"
+
+
+def test_swipe_intervals_are_judged_against_the_local_cell(tmp_path):
+    times, signs = true_marks("swipe")
+    _, _, local = decode.read_truth("swipe")
+    # 2% of the local cell moved at the slowest extremum
+    slowest = int(np.argmax(local))
+    times[slowest:] += 0.02 * local[slowest] * CELL
+    write_run(tmp_path, *split(times, signs))
+    _, figures = run_post(tmp_path, "swipe")
+    assert figures["bit_errors"] == 0
+    assert figures["interval_error_pct"] == pytest.approx(2.0, abs=0.1)
