@@ -47,19 +47,34 @@ xiref vdd 0 iref bias_standin
 
 xcore vdd 0 vref inp out gain_sel gain_sel_b sign mag4 mag3 mag2 mag1 mag0 half ibias iref sleep core
 
-* comparator, tracker and wire, until their cells exist
+* comparator and tracker inputs with the wire to them
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+* one feedback segment alone in a 10 kohm copy of Rg, to show that the kit's poly resistors make noise
+itest 0 test dc 0 ac 1
+xtest test 0 0 sky130_fd_pr__res_high_po w=0.69 l=20.1
 
 .control
 noise v(out) vemf dec 50 100 50k 1
 setplot noise2
 let input_uv = inoise_total*1e6
-let rg_uv = noise2.inoise_total_r.xcore.xpreamp.xfeedback.xground.rbody*1e6
 let head_uv = inoise_total_rhead*1e6
 echo "input_uvrms = $&input_uv"
-
-* the poly resistors must show their thermal noise: Rg alone is near 2.9 uVrms over this band
-echo "rg_uvrms = $&rg_uv"
 echo "head_uvrms = $&head_uv"
+
+* the segment's noise against 4kTR over the band, from its own resistance at 1 kHz and the
+* temperature of the run, which the head resistor reports
+ac lin 1 1k 1k
+let resistance = mag(v(test))
+let kelvin = 273.15 + @rhead[temp]
+set resistance = "$&resistance"
+set kelvin = "$&kelvin"
+noise v(test) itest dec 50 100 50k 1
+setplot noise4
+let segment_uv = onoise_total*1e6
+let thermal_uv = sqrt(4*1.380649e-23*$kelvin*$resistance*(50e3-100))*1e6
+let poly_noise_ratio = segment_uv/thermal_uv
+echo "segment_uvrms = $&segment_uv"
+echo "poly_noise_ratio = $&poly_noise_ratio"
 .endc
 .end

@@ -3,8 +3,10 @@ preamp loop gain, Tian's method with the loop broken at the amplifier output
 .param gain_level = {gain_sel*vdd}
 .param gain_level_b = {(1-gain_sel)*vdd}
 
-* the loop is opened inside the preamplifier, so its two halves are taken from the cell file
+* the loop is opened inside the preamplifier, so its two halves and the DAC on fb are taken from
+* their cell files: this bench runs on the core's schematic, not on its extraction
 .include $ROOT/circuits/preamp.spice
+.include $ROOT/circuits/idac.spice
 
 * logic-level input through a kit buffer
 .subckt drive y vdd level=0

@@ -64,8 +64,8 @@ xbcrest crest_g vss vss vdd vdd crest sky130_fd_sc_hd__buf_2
 xbtrough trough_g vss vss vdd vdd trough sky130_fd_sc_hd__buf_2
 xbready ready_i vss vss vdd vdd ready sky130_fd_sc_hd__buf_2
 
-* estimated wire loads, 3x3 um plates near 20 fF each
-xcwinp inp vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* estimated loads of the top-level wires between blocks, 3x3 um plates near 20 fF each; the
+* core's own wiring, inp included, comes from its extraction
 xcwout out vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcwout2 out vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcwhead head vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
