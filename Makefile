@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/channel.toml
 
-.PHONY: all setup logic stimuli tables test signoff decode clean
+.PHONY: all setup logic stimuli tables test signoff decode crossings clean
 
 all: logic
 
@@ -39,6 +39,10 @@ signoff: logic
 # the main job: one long record at typical, 38 dB range, 7 mVpp, 20 kb/s
 decode: setup logic
 	signoff sim $(CONFIG) decode_long --corner tt --at gain_sel=1 --at head_mvpp=7 --at bitrate=20000 -j 1 --out build/decode
+
+# each block's shortest bench at the crossings of the ranges, outside CI; doc/crossings.md keeps the table
+crossings: logic layout
+	signoff sim benches/crossings.toml comparator tracker preamp_loop idac_span bias_loop startup supply -j 4 --out build/crossings
 
 clean:
 	rm -rf build

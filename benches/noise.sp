@@ -25,10 +25,15 @@ vdd vdd 0 {vdd}
 vref_source vref_source 0 {vref}
 xref_source vref_source vref 0 sky130_fd_pr__res_high_po w=0.69 l=1.2
 
-* head: emf, 300 Ohm and 5 mH between vref and inp
+* head: emf, 300 Ohm and 5 mH from vref, with the channel's termination, input switch (on) and tie (off)
 vemf vref emf dc 0 ac 1
-rhead emf head 300
-lhead head inp 5m
+rhead emf coil 300
+lhead coil head 5m
+xrterm head vref 0 sky130_fd_pr__res_high_po w=0.35 l=10.8
+xmsn head cal_n inp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmsp head cal inp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xmtn inp cal vref 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmtp inp cal_n vref vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * logic levels
 xgain gain_sel vdd drive level={gain_level}
@@ -41,6 +46,8 @@ xmag2 mag2 vdd drive level=0
 xmag1 mag1 vdd drive level=0
 xmag0 mag0 vdd drive level=0
 xhalf half vdd drive level=0
+xcal cal vdd drive level=0
+xcal_n cal_n vdd drive level={vdd}
 
 xibias vdd 0 ibias bias_standin
 xiref vdd 0 iref bias_standin
@@ -55,6 +62,17 @@ itest 0 test dc 0 ac 1
 xtest test 0 0 sky130_fd_pr__res_high_po w=0.69 l=20.1
 
 .control
+* closed-loop response of the amplifier alone, out over inp, on the extracted core: its peaking
+* stands for the phase margin that the loop bench takes on the schematic
+ac dec 20 1k 100meg
+let response = db(v(out)/v(inp))
+let flat_db = response[0]
+let peaking_db = vecmax(response) - flat_db
+meas ac bandwidth when response=flat_db-3 fall=1
+let bandwidth_khz = bandwidth/1e3
+echo "peaking_db = $&peaking_db"
+echo "closed_loop_khz = $&bandwidth_khz"
+
 noise v(out) vemf dec 50 100 50k 1
 setplot noise2
 let input_uv = inoise_total*1e6

@@ -96,3 +96,77 @@ CI but is not met at every corner yet; signoff/pending gives its best figure.
        gates with ready.
      - The logic's own test (tests/sar_cal_tb.sv through pytest); rows ready_after_reset and
        ready_after_wake.
+
+Review of the first cut
+-----------------------
+
+Findings of the reading of the first cut as built (its netlists, the waveforms of a fresh-clone
+sign-off run, and its budgets recomputed against the circuit). Their ids are those of that
+review, so C1 here is not the C1 of the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - T1
+     - The mark came when a follower's current fell below a few nA, so its delay after the
+       extremum (5 to 9 us at 20 kb/s) moved with amplitude, slope factor, threshold and
+       leakage, differently on the two sides: interval error 8% at ff_hot.
+     - blocks interval_38db and interval_28db
+     - Closed-loop tracker: each follower is driven by an amplifier so that the held level
+       follows the output, and a comparator marks when the output has left the held level by a
+       fixed margin, the same on both sides.
+     - Tracker rows tracker_delay and tracker_asymmetry at every corner, tracker_step; the locked
+       interval rows.
+   * - T2
+     - A preset switch (pfet_01v8 2/0.15) leaked 8 to 29 nA into the hold node at ff_hot, so
+       2 kb/s marks were lost.
+     - blocks the 2 kb/s rows at ff_hot
+     - Preset devices sized and stacked for leakage well under the droop budget at ff_hot.
+     - Row tracker_droop at every corner; errors_38db_2k and errors_28db_2k.
+   * - T3
+     - The two sides' sense thresholds differed (3 against 6 to 9 nA), so 2 kb/s troughs were
+       marked 10 to 62 us early.
+     - risks the 2 kb/s and interval rows
+     - Removed with T1: no current threshold is left.
+     - Row tracker_marks (2 kb/s marks after their extremum and within 25 us of it), every
+       corner.
+   * - T4
+     - The lvt sense mirrors' mismatch (9 to 19 mV threshold sigma) gave a crest/trough
+       asymmetry sigma of 1 to 2 us; no run covered intervals over mismatch.
+     - risks the interval rows on silicon
+     - Removed with T1; the loop amplifiers and comparators are sized for the asymmetry budget.
+     - Rows tracker_asymmetry_mismatch (20 samples), interval_38db_mismatch and
+       interval_28db_mismatch (10 samples each, whole channel).
+   * - T5
+     - A swipe whose speed changes within the record got a trough mark 1.5 us after arming,
+       6.6 us before its extremum, at ss_cold.
+     - blocks decoding of real swipes
+     - With T1: a mark needs the output to have left the held level by the margin, after the
+       active follower has taken the node over since its preset.
+     - Rows swipe_errors_38db, swipe_errors_28db, swipe_interval_38db and swipe_interval_28db
+       (a record slowing to 80% and back, read by a decoder that follows the speed), every
+       corner.
+   * - S1
+     - The search ends with the output at the search comparator's own trip point, so its
+       output sat near mid-rail after calibration and the kit buffers behind it conducted: 88 uA
+       at ff_hot in the 38 dB range.
+     - risks active_current, wastes current everywhere
+     - The search comparator's tail is switched off and its output parked low while cal is low.
+     - Row active_current_corners (both ranges, every corner); 42 uA at ff_hot in both ranges
+       after the fix (supply bench, schematic core).
+   * - C1
+     - CI took 36 min 42 s and 250 CPU minutes; about 16 time points at each clock edge made
+       88% of the points of a 2 kb/s record.
+     - blocks the CI aim
+     - The clock pin feeds the logic directly (its own clock tree belongs to the logic), from a
+       bench source without breakpoints; the logic's input bridge has one threshold, since an
+       undefined band made two posedges of one slow edge.
+     - The README's record of the points per clock edge, the longest run's CPU time and the
+       whole run's wall time.
+
