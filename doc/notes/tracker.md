@@ -1,23 +1,137 @@
-# Tracker design notes
+# Crest/trough tracker
 
-One 4 pF hold capacitor is shared by an NMOS follower for crests and a pfet_01v8_lvt follower for troughs, with their gates on in. Each follower's drain current runs through a diode and a 1:4 mirror of lvt devices into a sense node that an 8 nA source pulls the other way, so the sense node says whether the follower carries more than 2 nA. A follower carries C times the slope of in while it tracks, so it stops, and its sense node falls, when the slope drops below 0.5 mV/us, which is at the extremum within a fraction of a microsecond at 20 kb/s. A mark is the rising edge of crest or trough, set when the follower stops after it has taken hold over.
+The tracker is a closed-loop peak detector on each side. An OTA drives a follower and its diode-connected twin so that a level-shifted image of a hold capacitor equals in while in moves toward the extremum. After the extremum the follower cannot pull hold back, so hold keeps the extremum, and a mark comparator raises crest or trough when in has left the held level by a fixed margin. The margin is a resistor carrying the same current as the level shifter, and both comparator inputs pass through the same shifter device, so the shift cancels and only the margin remains between them.
 
-## Sequence
+Each side has its own 8 pF hold capacitor (crest_hold, trough_hold). While its arming state is not active, a hold is parked at a replica level that puts its image at vref, and its follower is cut off. Arming only swaps these switches, so no timed preset is needed.
 
-| step | time from arming (tt) | what happens |
+## Crest side
+
+crest_hold is buffered up by a pfet_01v8_lvt source follower with its well on its source (xcsf, about 0.5 V of shift at 0.61 uA from a pbias copy). The follower's source is crest_ref, and the margin resistor xcrm lifts crest_top one margin above it. The 5-transistor OTA (nfet_01v8 pair W=4 L=8, lvt loads W=4 L=12, 2 uA tail) compares in with crest_top and sources its output current into the twin of the nfet_01v8_lvt follower (both W=0.5 L=0.5). The follower mirrors that current into hold, so the loop is first order, and crest_top equals in within the OTA offset while in rises.
+
+The crest mark comparator sees crest_ref on its plus input and in on its minus input. It switches when in falls one margin below crest_top.
+
+## Trough side
+
+in is shifted up by a pfet_01v8_lvt source follower (xtsf, W=10 L=0.5 in weak inversion, well on its source) into trough_ref, and the same margin resistor lifts trough_top above it. A symmetric OTA (nfet_01v8 pair W=16 L=4, lvt pfet mirrors W=2 L=6, nfet mirror W=4 L=8) compares trough_hold with trough_top and sinks its output current from the twin of the pfet_01v8_lvt follower (both W=0.42 L=1.5, wells on vdd). The loop sets trough_hold to trough_top while in falls.
+
+The trough mark comparator sees trough_ref on its plus input and trough_hold on its minus input. It switches when in rises one margin above the held level.
+
+## Parking
+
+| hold | parked at | replica |
 |---|---|---|
-| preset | 0 to about 0.15 us (0.12 to 0.18 us over the corners) | hold is switched to the rail beyond the coming extremum (vss for a crest, vdd for a trough), so only the active follower can bring it back; the take-over latch is held in reset |
-| take-over | at the end of the arming delay | the latch is set if the active follower conducts |
-| tracking | until the extremum | hold follows in less the follower's Vgs |
-| mark | follower below 2 nA | the mark latch sets and holds crest or trough high until the arm state is left |
+| crest_hold | floor | vref through the margin resistor and a copy of xcsf, fed from vref and sunk by a pbias mirror (xfrm, xfsf, xfsk) |
+| trough_hold | ceiling | a copy of the trough shifter with vref on its gate (xrbs, xrrm, xrsf) |
 
-The arming delay is a 0.25 uA source ramping 100 fF, discharged while the arm input is low. Timing the preset from it, rather than ending the preset when the latch sets, keeps every latch decision out of a loop that one simulator step could skip.
+While arm_crest is low, a transmission gate ties crest_hold to floor and an lvt switch in the follower source (xcdsw) is open. arm_crest opens the gate and closes the switch. The trough side uses a transmission gate in each place. The follower gates are never clamped. A gate clamped to a rail lets the OTA's output-side input device conduct backwards and makes a 6 uA path through the clamp.
 
-Crests and troughs stop at the same follower current on the same capacitor, so their marks lag the extremum by the same time for pulses of the same shape, and the delay cancels in each interval. At 2 kb/s the threshold slope is reached before the extremum (up to 40 us at ss_cold on the bench's 150 mV trough), which the decoder tolerates but the bench's own check of marks after their extremum does not.
+At arming in is past vref by the arming threshold, so the loop catches up from the parked level in a fraction of a microsecond, always in its own direction.
+
+In sleep ibias and pbias are clamped, so the replicas carry no current and the parked holds drift toward vref with both followers cut off. No DC path remains (2.2 nA at tt and 4.4 nA at ff_hot, tracker_sleep_na of the tracker bench, schematic, `signoff sim signoff/channel.toml tracker`).
+
+## Take-over and marks
+
+| step | time after the arm input rises | what happens |
+|---|---|---|
+| arm filter | 30 ns | pulses shorter than the RC of tracker_filter are removed |
+| catch-up | 0.34 to 0.73 us over the corners | the loop brings the image of hold within 10 mV of in |
+| ready | about 1.8 us at tt | tracker_ramp (side=17, width=2) enables the take-over |
+| take-over | at ready, or later once in is on the near side of the held level | the taken state is set on a 50 fF capacitor |
+| tracking | until the extremum | hold follows in |
+| mark | in one margin past the held level | the mark state is set on a 50 fF capacitor, and crest or trough rises |
+| leaving | the arm input falls | hold is parked again, and the taken and mark states are cleared |
+
+The taken and mark states are capacitors set through a pfet and cleared by an nfet on the arm input. A cross-coupled latch in this place was found settled in its set state by the simulator in the step of an arming edge. Nothing in the take-over or mark logic feeds back into the loops or the parking switches.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| in | input | preamplifier output, 0.42 to 1.38 V at ss_cold |
+| vref | input | 0.9 V. The floor replica draws about 0.6 uA from it while awake |
+| arm_crest, arm_trough | input | arming states from the comparator through kit buffers, both low in idle |
+| ibias | input | 1 uA from the bias block (ibias_trk) |
+| sleep | input | high in sleep. Clamps ibias and pbias and parks the comparators |
+| crest, trough | output | rise at the mark and stay high until the arming state is left |
+
+## Margin and offsets
+
+The margin is the shifter current times a res_high_po of w=0.69 l=17 on both sides, about 5.2 mV at tt, 4.4 mV at ss_cold and 5.9 mV at ff_hot (crest_margin_mv and trough_margin_mv of the tracker bench, schematic, `signoff sim signoff/channel.toml tracker`). The shifter current is a pbias copy of the beta-multiplier ibias, so the margin follows ibias over the corners rather than a vref/R current.
+
+The loop offsets add to the margin in the mark delay. Over the 20 mismatch samples of `signoff sim signoff/channel.toml tracker --samples 20` (schematic, crest_loop_mv and trough_loop_mv) the offset of crest_top against in has a sigma of 1.3 mV and that of trough_hold against trough_top 1.1 mV. The crest OTA loads (lvt, 10.9 mV um) and the trough OTA's pfet mirrors dominate. Larger trough mirrors or a wider crest pair would reduce it but put a pole or more drain capacitance into the loop (see the failures below).
+
+## Headroom
+
+From the gm/ID tables (model, sizing/tracker.py) at ss_cold:
+
+| node | level |
+|---|---|
+| crest_hold, parked (in at vref) | 0.24 V |
+| crest_hold at in = 1.38 V | 0.72 V |
+| crest follower gate at full current, in = 1.38 V | 1.38 V, about 1.48 V with body bias, against 1.62 V |
+| crest OTA load drain | 0.70 V, so the pair stays saturated up to in = 1.38 V |
+| trough shift | 0.52 V |
+| trough_hold at in = 0.42 V | 0.94 V |
+| trough_hold, parked (ceiling) | 1.42 V, 0.20 V below vdd |
+| trough follower gate at 0.1 uA, in = 0.42 V | 0.24 V, about 0.34 V with body bias |
+
+## Results
+
+Tracker bench, schematic, `signoff sim signoff/channel.toml tracker --samples 20` (the same figures come out of the whole `signoff run signoff/channel.toml`):
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| marks_ok | 1 | 1 | 1 | 1 |
+| crest / trough delay, 150 mV at 20 kb/s (us) | 1.52 / 1.45 | 1.53 / 1.39 | 1.39 / 1.53 | |
+| crest / trough delay, 480 mV at 20 kb/s (us) | 1.09 / 1.18 | 1.12 / 1.02 | 1.04 / 1.73 | |
+| delay_max_us | 1.52 | 1.53 | 1.73 | 2 |
+| asymmetry_us | -0.06 | -0.14 | 0.14 | +/-1 |
+| crest / trough delay at 2 kb/s (us) | 11.2 / 11.6 | 11.4 / 10.1 | 10.7 / 12.2 | 25 |
+| preset_us | 0.47 | 0.73 | 0.34 | 2.3 |
+| droop_mv_per_us | 0.008 | 0.003 | 0.092 | 0.2 |
+| tracker_record_ua | 12.96 | 10.28 | 16.96 | 15 at tt |
+| tracker_sleep_na | 2.2 | 2.0 | 4.4 | |
+
+Over the 20 mismatch samples at tt in the same run, marks_ok is 1 in every sample, delay_max_us spans 1.34 to 1.93 us and asymmetry_us -0.66 to 0.26 us. The worst delay is the crest of sample 2, whose crest OTA has 3.0 mV of pair offset and 3.9 mV of load offset in the same direction (4.5 mV at the input).
+
+### Simulator step
+
+`signoff sim signoff/channel.toml tracker_fine` compares the marks at the bench's 0.1 us maximum step with those at 25 ns. The largest shift is 0.019 us at tt, 0.022 us at ss_cold and 0.014 us at ff_hot (schematic).
+
+The same bench at larger steps (`signoff sim signoff/channel.toml tracker_fine --corner tt --at max_step=250n --at max_step=500n --at max_step=1u`) gives 0.042 us at 0.25 us, 0.123 us at 0.5 us and 0.143 us at 1 us. At 1 us the 2 kb/s marks move by 0.011 us (crest) and 0.089 us (trough), and the larger shifts are those of the 20 kb/s marks. The largest maximum step that keeps every mark within 0.1 us is therefore 0.25 us.
+
+### Channel
+
+The whole configuration, `signoff run signoff/channel.toml`, with this tracker and the core extracted (tracker, comparator and bias from their schematics), before the DAC's units were lengthened (doc/notes/idac.md):
+
+| rows | runs | bit errors | interval error, worst |
+|---|---|---|---|
+| decode_long at tt, ss_cold and ff_hot, both ranges and range ends, 2 and 20 kb/s | 24 | 0 | 0.88% (ff_hot, 38 dB, 12 mVpp, 20 kb/s) |
+| decode_long, 10 fixed-seed mismatch samples a range, 20 kb/s, low end of each range, tt | 20 | 0 | 1.39% (sample 10 in both ranges) |
+| decode_short at every corner, both polarities, and the typical sweep | 16 | 0 | 1.10% (ff_hot, 38 dB, 12 mVpp) |
+| decode_swipe, speed 100 to 80 to 100% within the record, every corner | 6 | 0 | 0.48% (ss_cold) |
+| two cards after one calibration, tt | 1 | 0 | 0.25% |
+| stretch: 3 mVpp, 38 dB, 2 and 20 kb/s, tt | 2 | 0 | |
+
+The review's 2 kb/s losses at ff_hot (16 bit errors) and the 8% interval error at ff_hot are gone. In the same run the preamplifier loop keeps a phase margin of 84.6 to 89.1 degrees over both ranges and the three corners, and the channel's sleep current is 0.092 uA at ff_hot (schematic benches).
+
+## Two holds instead of one
+
+The architecture ("Arming and tracking") shares one hold capacitor and presets it at each change of arming state. A preset of that kind needs a pulse of defined length, and in the 2 kb/s channel runs, whose maximum step is 1 us, ngspice took 0.4 us steps across the arming edge. The 0.2 us preset ran out inside one step and never acted, so hold stayed on the crest side and troughs were lost (9 bit errors at tt and 16 at ff_hot, 38 dB, 4 mVpp, schematic, decode_long runs of that netlist). With one hold per side the preset is a level held for the whole inactive state, and it cannot be skipped. The cost is a second 8 pF capacitor (63 by 63 um) and the floor replica.
+
+## Open points
+
+| item | state |
+|---|---|
+| margin reference | the margin follows the beta-multiplier ibias (4.4 mV at ss_cold to 5.9 mV at ff_hot). A vref/R output of the bias block for the tracker would hold it over the corners |
+| vref load | the floor replica takes about 0.6 uA from vref while awake |
+| mismatch headroom | the worst of 20 samples is 1.93 us against the 2 us delay limit, set by the crest OTA offset |
+| simulator step | marks move by more than 0.1 us above a 0.25 us maximum step, so channel decks at 20 kb/s must keep their 0.1 us step |
 
 ## Failures met
 
-The first versions closed a loop around each follower with an OTA and a level shifter and marked with offset comparators (rows marked closed loop).
+The first versions closed a loop around each follower with an OTA and a level shifter and marked with offset comparators (rows marked closed loop). The sensed-follower design came next, and the present design is the buffered loop.
 
 | version | what failed | cause | fix |
 |---|---|---|---|
@@ -40,18 +154,26 @@ The first versions closed a loop around each follower with an OTA and a level sh
 | mark latch reset from readyc_n | marks at arming in the channel | while the preset holds the take-over latch in reset with its follower conducting, both latch outputs are low, so readyc_n released the mark latch | the mark latch is reset from readyc through an inverter |
 | channel decks with trapezoidal integration | a mark at arming for 5 of 11 extrema of the short record at tt, 38 dB | trapezoidal integration rang on the 8 nA sense nodes and the logic nodes from step to step, and one ringing step set the mark latch | the channel harness uses gear; the short record then marked all 11 extrema 5.6 to 6.1 us after the head's (a copy of the channel run with this tracker, run by hand) |
 | hold parked at vss in sleep | 9.7 uA of sleep current at ff_hot (signoff run, supply bench, schematic) | the preamplifier output stays near mid-rail in sleep, so the crest follower conducted from its lvt mirror diode into the parked hold | hold is left to the followers, which settle it where both are off; 0.15 uA at ff_hot after the change (signoff sim supply at ff_hot) |
-
-## Open problems
-
-Tracker bench on the schematic (signoff sim tracker at each corner):
-
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| preset_us | 0.15 | 0.18 | 0.12 |
-| crest / trough delay, 150 mV at 20 kb/s (us) | 6.63 / 6.15 | 5.89 / 4.40 | 4.58 / 9.50 |
-| asymmetry_us (limit +/-1) | -0.48 | -1.49 | 4.92 |
-| crest / trough delay, 480 mV at 20 kb/s (us) | 3.57 / 3.42 | 3.30 / 2.82 | 3.52 / 4.26 |
-| crest / trough delay, 2 kb/s (us) | 5.6 / -17.5 | 6.0 / -40.8 | -49.3 / missing |
-| marks_ok | 0 | 0 | not measured |
-
-The bench's 2 kb/s trough is marked before its extremum at every corner, so marks_ok is 0. Its droop figure is taken after that early mark, while hold still follows in toward the extremum, so it is not a droop. At ff_hot the troughs lag the crests by almost 5 us and the 2 kb/s marks are lost; the lvt mirrors leak at 80 C against the 8 nA sense source, which is the first suspect, not yet traced. The trough follower puts hold about a Vsg above in, near 0.5 V, more than the 0.3 V of shift the trough side was allowed; that limit was written for a level shifter in front of the follower, and this design has none.
+| sensed followers, last version | marks 5 to 9 us after the extremum at 20 kb/s, troughs 10 to 62 us early at 2 kb/s, 2 kb/s marks lost at ff_hot, interval error 8% at ff_hot | the delay was a ratio of subthreshold currents, with different thresholds on the two sides and 9 to 19 mV of sigma in the lvt sense mirrors, and a 2/0.15 preset switch leaked 7.8 to 28.7 nA at ff_hot | replaced by the buffered loop |
+| buffered loop: gate driven by an OTA with PI compensation (prototype) | 70 to 100 mV overshoot after the catch-up | a second-order loop through the gate node, not analysed further | follower with a diode-connected twin, which makes the loop first order |
+| buffered loop: twin on a 2 pF hold | 5 to 9 mV overshoot | charge on the gate node against a small hold | 8 pF hold |
+| buffered loop: crest catch-up from vss | about 10 mV overshoot at ff_hot | the gate node's charge, through the pair's drain and the twin, was still delivered after in was reached | smaller pair drain and twin (W=4 L=8 pair, W=0.5 L=0.5 twin) |
+| buffered loop: trough twin with its well on hold | 21 uA in sleep | the junction from the gate node to the well was forward biased whenever the gate sat well above hold, as in sleep | follower and twin wells on vdd |
+| buffered loop: standard pfet OTA loads | trough delay 18.7 us at ss_cold | no headroom for the loads' Vsg at 1.62 V | pfet_01v8_lvt loads |
+| buffered loop: trough shifter with 0.65 V of shift | trough pair in triode at ss_cold | trough_top too close to vdd for the pair and its loads | W=10 L=0.5 shifter in weak inversion, and hold parked at a ceiling replica |
+| buffered loop: larger trough pfet mirrors (W=4 L=12, W=3 L=9) | take-over overshoot of 11 to 34 mV, 7 mV at W=3 L=9 | the mirror poles fall near the loop's crossover, since every signal path of the symmetric OTA passes through them | mirrors kept at W=2 L=6 |
+| buffered loop: comparator outputs without bias decoupling | 3 mV kicks on ibias and pbias | the comparator sinks share the bias nodes | 0.8 pF MIM on each |
+| buffered loop: class-A bleed on hold | decayed too early, a pfet precharge switch could not pass 0.7 V, 33 mV undershoot | a bleed that keeps the follower on also drags hold after the extremum | dropped |
+| buffered loop: arm inputs taken directly | glitches of 10 ns at ss_cold and an 85 ns bounce in one mismatch sample | the arming comparator bounces at its own threshold | 30 ns filter on each arm input, and the bench takes the last arming edge in a window before each extremum |
+| buffered loop: NOR latches for the taken and mark states | a latch settled in its set state in the step of an arming edge, with its set input low | a cross-coupled pair has two stable states that one step can choose between | states held on 50 fF capacitors, set through a pfet and cleared by the arm input |
+| buffered loop: small mark comparators | mismatch delays up to 2.3 us | comparator offset against the margin | nfet W=16 L=4 pair, lvt W=4 L=12 loads, and a margin of 5 to 6.5 mV |
+| buffered loop: follower gates left free (first time) | 0.27 mV/us creep at ff_hot after the crest, and a 2 kb/s crest marked 7.9 us after the extremum | the follower gate discharged slowly after the extremum, so the follower kept charging hold | about 10 nA gate pulls (later removed, see below) |
+| buffered loop: gate pulls of single W=1 devices | about 120 nA instead of 10 nA, loop offsets of 5.7 and 8.2 mV | narrow-width effect on the copies of pbias | two W=1 L=16 devices in series |
+| buffered loop: take-over enabled 0.2 us after arming | a 2 kb/s crest marked 60 us early in one mismatch sample | the take-over was enabled before the catch-up from the preset had ended | ready at about 1.8 us, and the ramps were retimed after they were found to run about twice as fast as computed |
+| buffered loop: trough follower L=2 | the 480 mV trough not reached at ff_hot | the follower could not slew 8 pF against its body bias | L=1, then L=1.5 |
+| buffered loop: trough twin L=1 | droop 0.198 mV/us at ff_hot | 1.6 nA of twin leakage | L=1.5, droop 0.113 mV/us |
+| buffered loop, one hold with timed presets | 9 bit errors at tt and 16 at ff_hot in the 2 kb/s channel runs | ngspice took 0.4 us steps across the arming edge, and the 0.2 us preset ran out inside one step | one hold a side, parked while inactive (see above) |
+| buffered loop: parked holds with the follower gates clamped to a rail | 8 uA more idle current, 2.2 uA in sleep | the clamp pulled the OTA output below its tail, and the output-side input device conducted backwards from the diode side | switch in the follower source, gates left free |
+| buffered loop: 10 nA gate pulls with parked holds | 20-sample delay up to 2.04 us | each pull adds about 1.7 mV of static loop error to the margin | pulls removed; with parked holds no creep is seen (crest droop 0.0009 mV/us at ff_hot) |
+| buffered loop: crest OTA loads W=2 L=6 and trough nfet mirror W=2 L=4 | loop offset sigma near 1.5 mV | lvt load and mirror mismatch referred through their gm | crest loads W=4 L=12, nfet mirror W=4 L=8 (the crest mirror pole is split off by the OTA's direct path, and the nfet mirror's pole stays high) |
+| buffered loop: wider crest pair (W=16 L=4, W=8 L=8) | take-over overshoot of 7 to 12 mV at ff_hot and 0.1 us more delay | more drain capacitance on the follower gate | pair kept at W=4 L=8 |
