@@ -1,6 +1,7 @@
 idac span, step and nonlinearity through the closed loop
 
 .include $ROOT/circuits/core.spice
+.include $ROOT/circuits/bias.spice
 
 .param gain_level = {gain_sel*vdd}
 .param gain_level_b = {(1-gain_sel)*vdd}
@@ -10,29 +11,6 @@ idac span, step and nonlinearity through the closed loop
 xsource source a 0 sky130_fd_pr__res_high_po w=0.69 l=20.1
 xbuffer a 0 0 vdd vdd y sky130_fd_sc_hd__buf_2
 .ends drive
-
-* bias stand-in, pmos mirror fed from a kit resistor
-.subckt bias_standin vdd vss out
-xdiode set set vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xset set vss vss sky130_fd_pr__res_high_po w=0.69 l=2650
-xcopy out set vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-.ends bias_standin
-
-* vref/R stand-in for iref (900 kOhm of res_high_po); only operating points are taken here, so
-* its loop is not compensated for transients
-.subckt vr_standin vdd vss vref out
-xtail_set vdd tail_bias vss sky130_fd_pr__res_high_po w=0.69 l=1060
-xtail_diode tail_bias tail_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xtail tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xin_ref gate vref tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xin_sense mid sense tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xload_diode mid mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xload gate mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xpass sense gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xcopy out gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xset sense vss vss sky130_fd_pr__res_high_po w=0.69 l=1907
-xcomp gate vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-.ends vr_standin
 
 * supplies, the core on its own source
 vdd vdd 0 {vdd}
@@ -67,8 +45,12 @@ xmag1 mag1_level mag1 vdd drive
 xmag0 mag0_level mag0 vdd drive
 xhalf half_level half vdd drive
 
-xibias vdd 0 ibias bias_standin
-xiref vdd 0 vref iref vr_standin
+* the bias block supplies ibias and iref as in the channel, so the span carries the mismatch of
+* its mirrors; its comparator and tracker outputs end in diodes in place of those blocks' inputs
+xbias vdd 0 vref sleep ibias ibias_cmp ibias_trk iref iref_cmp bias
+xld_cmp ibias_cmp ibias_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xld_trk ibias_trk ibias_trk 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xld_icmp iref_cmp iref_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 xcore vdd_core 0 vref inp out gain_sel gain_sel_b sign mag4 mag3 mag2 mag1 mag0 half ibias iref sleep core
 
@@ -76,7 +58,7 @@ xcore vdd_core 0 vref inp out gain_sel gain_sel_b sign mag4 mag3 mag2 mag1 mag0 
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 .control
-save v(out) v(vdd) i(vcore) v(xcore.fb) v(inp)
+save v(out) v(vdd) i(vcore) v(xcore.fb) v(inp) v(iref) v(ibias)
 op
 let supply = v(vdd)
 let level = supply

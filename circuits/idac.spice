@@ -18,121 +18,124 @@ xinv_mag3_n mag3_b mag3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 
 xinv_mag4_p mag4_b mag4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xinv_mag4_n mag4_b mag4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* iref diode, 24 units, so one unit carries iref/24
-xref_n1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xref_n2 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xref_n3 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xref_n4 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xref_n5 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xref_n6 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xref_n7 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xref_n8 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xref_n9 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xref_n10 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xref_n11 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xref_n12 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xref_n13 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xref_n14 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xref_n15 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xref_n16 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xref_n17 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xref_n18 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xref_n19 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xref_n20 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xref_n21 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xref_n22 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xref_n23 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xref_n24 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* Unit sources are nfet_01v8 and pfet_01v8 of w=0.5 l=16: at iref/22 (45 nA) a unit is in
+* moderate inversion (gm/ID near 13 for the nfet and 9 for the pfet), which puts the unit's
+* current sigma near 1.6 % (nfet) and 1.8 % (pfet) with the kit's mismatch constants, so the
+* 16-unit bit's step error stays near 0.1 LSB sigma. l=8 gave 0.61 LSB in 10 samples.
+* iref diode, 22 units, so one unit carries iref/22: the step is 0.44 mV input-referred, so that the
+* span keeps 12 mV at ss_cold over mismatch of the bias block's vref/R mirror (about 2 % sigma)
+xref_n1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xref_n2 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xref_n3 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xref_n4 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xref_n5 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xref_n6 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xref_n7 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xref_n8 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xref_n9 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xref_n10 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xref_n11 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xref_n12 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xref_n13 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xref_n14 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xref_n15 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xref_n16 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xref_n17 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xref_n18 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xref_n19 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xref_n20 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xref_n21 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xref_n22 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * pmos reference, 4 units each way
-xref_sink1 pbias iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xref_sink2 pbias iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xref_sink3 pbias iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xref_sink4 pbias iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xref_p1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xref_p2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xref_p3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xref_p4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xref_sink1 pbias iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xref_sink2 pbias iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xref_sink3 pbias iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xref_sink4 pbias iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xref_p1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xref_p2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xref_p3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xref_p4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * mag0, 1 units a bank
-xunit_p0_1 psum0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_n0_1 nsum0 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_p0_1 psum0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_n0_1 nsum0 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xbit_p0 psum0 mag0_b pbank vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xbit_n0 nsum0 mag0 nbank vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * mag1, 2 units a bank
-xunit_p1_1 psum1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_p1_2 psum1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_n1_1 nsum1 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_n1_2 nsum1 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_p1_1 psum1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_p1_2 psum1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_n1_1 nsum1 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_n1_2 nsum1 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xbit_p1 psum1 mag1_b pbank vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xbit_n1 nsum1 mag1 nbank vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * mag2, 4 units a bank
-xunit_p2_1 psum2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_p2_2 psum2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_p2_3 psum2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_p2_4 psum2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_n2_1 nsum2 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_n2_2 nsum2 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_n2_3 nsum2 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_n2_4 nsum2 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_p2_1 psum2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_p2_2 psum2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_p2_3 psum2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_p2_4 psum2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_n2_1 nsum2 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_n2_2 nsum2 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_n2_3 nsum2 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_n2_4 nsum2 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xbit_p2 psum2 mag2_b pbank vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xbit_n2 nsum2 mag2 nbank vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * mag3, 8 units a bank
-xunit_p3_1 psum3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_p3_2 psum3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_p3_3 psum3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_p3_4 psum3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_p3_5 psum3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_p3_6 psum3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_p3_7 psum3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_p3_8 psum3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_n3_1 nsum3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_n3_2 nsum3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_n3_3 nsum3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_n3_4 nsum3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_n3_5 nsum3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_n3_6 nsum3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_n3_7 nsum3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_n3_8 nsum3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_p3_1 psum3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_p3_2 psum3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_p3_3 psum3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_p3_4 psum3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_p3_5 psum3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_p3_6 psum3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_p3_7 psum3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_p3_8 psum3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_n3_1 nsum3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_n3_2 nsum3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_n3_3 nsum3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_n3_4 nsum3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_n3_5 nsum3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_n3_6 nsum3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_n3_7 nsum3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_n3_8 nsum3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xbit_p3 psum3 mag3_b pbank vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xbit_n3 nsum3 mag3 nbank vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * mag4, 16 units a bank
-xunit_p4_1 psum4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_p4_2 psum4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_p4_3 psum4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_p4_4 psum4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_p4_5 psum4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_p4_6 psum4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_p4_7 psum4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_p4_8 psum4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_p4_9 psum4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_p4_10 psum4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_p4_11 psum4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_p4_12 psum4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_p4_13 psum4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_p4_14 psum4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_p4_15 psum4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_p4_16 psum4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_n4_1 nsum4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_n4_2 nsum4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_n4_3 nsum4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_n4_4 nsum4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_n4_5 nsum4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_n4_6 nsum4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_n4_7 nsum4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_n4_8 nsum4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_n4_9 nsum4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_n4_10 nsum4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_n4_11 nsum4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_n4_12 nsum4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_n4_13 nsum4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_n4_14 nsum4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_n4_15 nsum4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xunit_n4_16 nsum4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_p4_1 psum4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_p4_2 psum4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_p4_3 psum4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_p4_4 psum4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_p4_5 psum4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_p4_6 psum4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_p4_7 psum4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_p4_8 psum4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_p4_9 psum4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_p4_10 psum4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_p4_11 psum4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_p4_12 psum4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_p4_13 psum4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_p4_14 psum4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_p4_15 psum4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_p4_16 psum4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_n4_1 nsum4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_n4_2 nsum4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_n4_3 nsum4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_n4_4 nsum4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_n4_5 nsum4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_n4_6 nsum4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_n4_7 nsum4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_n4_8 nsum4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_n4_9 nsum4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_n4_10 nsum4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_n4_11 nsum4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_n4_12 nsum4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_n4_13 nsum4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_n4_14 nsum4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_n4_15 nsum4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xunit_n4_16 nsum4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xbit_p4 psum4 mag4_b pbank vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xbit_n4 nsum4 mag4 nbank vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
@@ -141,12 +144,12 @@ xsign_p pbank sign_b fb vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4
 xsign_n nbank sign_b fb vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * half unit, two units in series, opposite to sign
-xhalf_p1 halfp1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xhalf_p2 halfp2 pbias halfp1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xhalf_p1 halfp1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xhalf_p2 halfp2 pbias halfp1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xhalf_swp1 halfp2 half_b halfp3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xhalf_swp2 halfp3 sign fb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xhalf_n1 halfn1 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xhalf_n2 halfn2 iref halfn1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xhalf_n1 halfn1 iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xhalf_n2 halfn2 iref halfn1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xhalf_swn1 halfn2 half halfn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xhalf_swn2 halfn3 sign fb vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 

@@ -1,8 +1,8 @@
 # Offset DAC design notes
 
-The DAC has 31 PMOS (pfet_01v8, 0.5/8) and 31 NMOS (nfet_01v8, 0.5/8) unit sources, one transistor instance each, grouped 1, 2, 4, 8 and 16 for mag0 to mag4. The iref diode is 24 NMOS units, so one unit carries iref/24 (41.7 nA at 1 uA). Four NMOS units sink 167 nA from a diode of four PMOS units, which biases the PMOS bank. The half-unit sources are two units in series, one of each polarity, enabled by half and opposite to sign.
+The DAC has 31 PMOS (pfet_01v8, 0.5/16) and 31 NMOS (nfet_01v8, 0.5/16) unit sources, one transistor instance each, grouped 1, 2, 4, 8 and 16 for mag0 to mag4. The iref diode is 22 NMOS units, so one unit carries iref/22 (45.5 nA at 1 uA). Four NMOS units sink 182 nA from a diode of four PMOS units, which biases the PMOS bank. The half-unit sources are two units in series, one of each polarity, enabled by half and opposite to sign.
 
-Each bit has a series switch from its units to a bank node, and each bank has a sign switch to fb. Series switches were chosen over steering to a dump node because only the selected units then draw current (1.3 uA at full scale against 2.6 uA for two steered banks, which would exceed the 2 uA budget) and no dump node has to be held at the voltage of fb. The cost is that an unselected unit's drain collapses to its rail and must recharge when it is selected, which the 16 us decision time of the search covers.
+Each bit has a series switch from its units to a bank node, and each bank has a sign switch to fb. Series switches were chosen over steering to a dump node because only the selected units then draw current (1.4 uA at full scale against 2.8 uA for two steered banks, which would exceed the 2 uA budget) and no dump node has to be held at the voltage of fb. The cost is that an unselected unit's drain collapses to its rail and must recharge when it is selected, which the 16 us decision time of the search covers.
 
 ## Figures
 
