@@ -22,11 +22,11 @@ xbuf ramp vss vss vdd vdd out sky130_fd_sc_hd__buf_1
 xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 2 uA, twice the ibias diode
 xinm diode minus tail vss sky130_fd_pr__nfet_01v8 w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 64 um2 for offset, weak inversion
 xinp first plus tail vss sky130_fd_pr__nfet_01v8 w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ matches xinm
-xload diode diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=12 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ long for matching, lvt for headroom
-xloadp first diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=12 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matches xload
+xload diode diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=6 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ lvt, W/L 4/3: at 4/12 its vsg reached 0.98 V at ss, -30 C, 1.62 V and put the pair in triode
+xloadp first diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=6 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ matches xload
 
 * second stage at the load's current density; a small gate keeps first fast
-xgain out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ the load density, small gate
+xgain out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ the load's W/L, small gate
 xsink out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.5 uA
 
 * sleep parking
@@ -63,8 +63,8 @@ xcsf vss crest_hold crest_ref crest_ref sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1
 xctail crest_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 2 uA: catch-up within the window
 xcinp crest_diode in crest_tail vss sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ area for offset, small drain
 xcinm crest_gate crest_top crest_tail vss sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matches xcinp
-xcld crest_diode crest_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=12 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ area for offset; its pole is split off by the direct path
-xclo crest_gate crest_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=12 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matches xcld
+xcld crest_diode crest_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=9 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ area for offset; W/L 8/9, since at 4/12 the 0.48 V crest was marked 2.08 us late at ss, 80 C, 1.62 V; its pole is split off by the direct path
+xclo crest_gate crest_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=9 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ matches xcld
 xcfol vdd crest_gate crest_drive vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 as=0.15 ad=0.15 ps=1.58 pd=1.58 $ small gate capacitance
 xctwin crest_gate crest_gate crest_drive vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 as=0.15 ad=0.15 ps=1.58 pd=1.58 $ same as the follower
 

@@ -6,7 +6,7 @@ Each side has its own 8 pF hold capacitor (crest_hold, trough_hold). While its a
 
 ## Crest side
 
-crest_hold is buffered up by a pfet_01v8_lvt source follower with its well on its source (xcsf, about 0.5 V of shift at 0.61 uA from a pbias copy). The follower's source is crest_ref, and the margin resistor xcrm lifts crest_top one margin above it. The 5-transistor OTA (nfet_01v8 pair W=4 L=8, lvt loads W=4 L=12, 2 uA tail) compares in with crest_top and sources its output current into the twin of the nfet_01v8_lvt follower (both W=0.5 L=0.5). The follower mirrors that current into hold, so the loop is first order, and crest_top equals in within the OTA offset while in rises.
+crest_hold is buffered up by a pfet_01v8_lvt source follower with its well on its source (xcsf, about 0.5 V of shift at 0.61 uA from a pbias copy). The follower's source is crest_ref, and the margin resistor xcrm lifts crest_top one margin above it. The 5-transistor OTA (nfet_01v8 pair W=4 L=8, lvt loads W=8 L=9, 2 uA tail) compares in with crest_top and sources its output current into the twin of the nfet_01v8_lvt follower (both W=0.5 L=0.5). The follower mirrors that current into hold, so the loop is first order, and crest_top equals in within the OTA offset while in rises.
 
 The crest mark comparator sees crest_ref on its plus input and in on its minus input. It switches when in falls one margin below crest_top.
 
@@ -126,8 +126,8 @@ The architecture ("Arming and tracking") shares one hold capacitor and presets i
 |---|---|
 | margin reference | the margin follows the beta-multiplier ibias (4.4 mV at ss_cold to 5.9 mV at ff_hot). A vref/R output of the bias block for the tracker would hold it over the corners |
 | vref load | the floor replica takes about 0.6 uA from vref while awake |
-| mismatch headroom | the worst of 20 samples is 1.93 us against the 2 us delay limit, set by the crest OTA offset |
-| simulator step | marks move by more than 0.1 us above a 0.25 us maximum step, so channel decks at 20 kb/s must keep their 0.1 us step |
+| mismatch headroom | the worst of 20 samples is 2.03 us against the 2 us delay limit (tracker_delay_mismatch, open), set by the crest loop's error of -4.3 mV in sample 2; it stayed at -4.2 to -4.3 mV with crest OTA loads of W=8 L=9, W=6 L=12 and W=12 L=9, and a margin 12% smaller (l = 15) gave 2.09 us |
+| simulator step | marks move by more than 0.1 us above a 0.25 us maximum step, so the channel decks at 20 kb/s take 0.25 us (channel design notes, "Maximum step of the decoding decks") |
 
 ## Failures met
 
@@ -177,3 +177,7 @@ The first versions closed a loop around each follower with an OTA and a level sh
 | buffered loop: 10 nA gate pulls with parked holds | 20-sample delay up to 2.04 us | each pull adds about 1.7 mV of static loop error to the margin | pulls removed; with parked holds no creep is seen (crest droop 0.0009 mV/us at ff_hot) |
 | buffered loop: crest OTA loads W=2 L=6 and trough nfet mirror W=2 L=4 | loop offset sigma near 1.5 mV | lvt load and mirror mismatch referred through their gm | crest loads W=4 L=12, nfet mirror W=4 L=8 (the crest mirror pole is split off by the OTA's direct path, and the nfet mirror's pole stays high) |
 | buffered loop: wider crest pair (W=16 L=4, W=8 L=8) | take-over overshoot of 7 to 12 mV at ff_hot and 0.1 us more delay | more drain capacitance on the follower gate | pair kept at W=4 L=8 |
+| buffered loop: mark comparator loads W=4 L=12 (found by the crossings) | at ss, -30 C, 1.62 V with low resistors and capacitors (ss_cold_low_rc), the 2 kb/s trough marked 60 us early, the comparator switching with its plus input 13.7 mV below its minus input | the loads' vsg reached 0.98 V (W/L 1/3, strongly inverted), which left the input pair's drain 0.03 V above its source, so the first stage lost its gain | loads W=8 L=6 (W/L 4/3) and the second stage W=4 L=3 |
+| buffered loop: crest OTA loads W=4 L=12 (found by the crossings) | the 0.48 V crest marked 2.08 us after its extremum at ss, 80 C, 1.62 V (ss_hot) | the same headroom at in = 1.38 V, which the gm/ID model of the headroom table did not show | loads W=8 L=9 |
+| buffered loop: crest OTA loads W=12 L=12, W=8 L=12, W=12 L=9 and W=6 L=12 | take-over overshoot of 8.7, 5.2, 3.7 and 3.6 mV at ff_hot against a 5.9 mV margin | the loads' drain capacitance on the follower gate and gate capacitance on the mirror node | W=8 L=9, 2.6 mV at ff_hot |
+| buffered loop: mark comparator loads W=12 L=9 | every delay about 0.1 us longer, and 2.10 us in mismatch sample 2 | gate capacitance on the comparator's diode node | W=8 L=6, 2.03 us in sample 2 |
