@@ -118,48 +118,58 @@ review, so C1 here is not the C1 of the table above.
        extremum (5 to 9 us at 20 kb/s) moved with amplitude, slope factor, threshold and
        leakage, differently on the two sides: interval error 8% at ff_hot.
      - blocks interval_38db and interval_28db
-     - Closed-loop tracker: each follower is driven by an amplifier so that the held level
-       follows the output, and a comparator marks when the output has left the held level by a
-       fixed margin, the same on both sides.
-     - Tracker rows tracker_delay and tracker_asymmetry at every corner, tracker_step; the locked
-       interval rows.
+     - Closed-loop peak detector on each side: an OTA drives the follower and its
+       diode-connected twin so that a level-shifted image of the hold equals the output while it
+       moves toward the extremum, and a mark comparator sees the output and the held level
+       through the same shifter, one resistor margin apart (4.4 to 5.9 mV), on both sides.
+     - Rows tracker_delay (1.52 to 1.73 us over tt, ss_cold and ff_hot), tracker_asymmetry
+       (-0.14 to 0.14 us) and tracker_step (0.022 us at most); interval_38db 0.88% and
+       interval_28db 0.65% at worst over the corners (channel, core extracted).
    * - T2
      - A preset switch (pfet_01v8 2/0.15) leaked 8 to 29 nA into the hold node at ff_hot, so
        2 kb/s marks were lost.
      - blocks the 2 kb/s rows at ff_hot
-     - Preset devices sized and stacked for leakage well under the droop budget at ff_hot.
-     - Row tracker_droop at every corner; errors_38db_2k and errors_28db_2k.
+     - One hold a side, parked at a replica level while its arming state is inactive; arming
+       opens a transmission gate and closes a switch in the follower's source, so no preset
+       switch faces a held level.
+     - Row tracker_droop at every corner (0.092 mV/us at ff_hot, limit 0.2); errors_38db_2k and
+       errors_28db_2k 0 at every corner.
    * - T3
      - The two sides' sense thresholds differed (3 against 6 to 9 nA), so 2 kb/s troughs were
        marked 10 to 62 us early.
      - risks the 2 kb/s and interval rows
      - Removed with T1: no current threshold is left.
-     - Row tracker_marks (2 kb/s marks after their extremum and within 25 us of it), every
-       corner.
+     - Row tracker_marks (every mark after its extremum and within 5% of a bit cell of it),
+       1 at every corner and in all 20 mismatch samples (tracker_marks_mismatch); the 2 kb/s marks
+       come 10.1 to 12.2 us after their extremum.
    * - T4
      - The lvt sense mirrors' mismatch (9 to 19 mV threshold sigma) gave a crest/trough
        asymmetry sigma of 1 to 2 us; no run covered intervals over mismatch.
      - risks the interval rows on silicon
-     - Removed with T1; the loop amplifiers and comparators are sized for the asymmetry budget.
-     - Rows tracker_asymmetry_mismatch (20 samples), interval_38db_mismatch and
-       interval_28db_mismatch (10 samples each, whole channel).
+     - Removed with T1; the loop amplifiers (loop offset sigma 1.3 and 1.1 mV) and the mark
+       comparators are sized for the asymmetry budget.
+     - Rows tracker_asymmetry_mismatch (-0.66 to 0.26 us over 20 samples), tracker_delay_mismatch
+       (1.93 us at worst), interval_38db_mismatch and interval_28db_mismatch (1.39% at worst over
+       10 samples each, whole channel, core extracted).
    * - T5
      - A swipe whose speed changes within the record got a trough mark 1.5 us after arming,
        6.6 us before its extremum, at ss_cold.
      - blocks decoding of real swipes
-     - With T1: a mark needs the output to have left the held level by the margin, after the
-       active follower has taken the node over since its preset.
-     - Rows swipe_errors_38db, swipe_errors_28db, swipe_interval_38db and swipe_interval_28db
-       (a record slowing to 80% and back, read by a decoder that follows the speed), every
-       corner.
+     - With T1: a mark needs the output to have left the held level by the margin after the
+       active loop has taken the hold over, and the hold only follows the output toward the
+       extremum.
+     - Rows swipe_errors_38db, swipe_errors_28db (0 at every corner), swipe_interval_38db and
+       swipe_interval_28db (0.48% at worst, ss_cold), a record slowing to 80% and back, read by a
+       decoder that follows the speed.
    * - S1
      - The search ends with the output at the search comparator's own trip point, so its
        output sat near mid-rail after calibration and the kit buffers behind it conducted: 88 uA
        at ff_hot in the 38 dB range.
      - risks active_current, wastes current everywhere
      - The search comparator's tail is switched off and its output parked low while cal is low.
-     - Row active_current_corners (both ranges, every corner); 42 uA at ff_hot in both ranges
-       after the fix (supply bench, schematic core).
+     - Row active_current_corners (both ranges, every corner): 34.6 to 58.2 uA with the rebuilt
+       tracker, and the two ranges within 2 nA of each other at every corner (supply bench,
+       core extracted).
    * - C1
      - CI took 36 min 42 s and 250 CPU minutes; about 16 time points at each clock edge made
        88% of the points of a 2 kb/s record.

@@ -21,7 +21,7 @@ every range change with a successive-approximation search that drives a bidirect
 | block | file | function |
 |---|---|---|
 | preamp | circuits/preamp.spice | two-stage Miller amplifier, NMOS input pair, non-inverting, res_high_po feedback switched by gain_sel |
-| idac | circuits/idac.spice | sign and five magnitude bits of binary-weighted 42 nA unit sources into fb, half-unit source for the search |
+| idac | circuits/idac.spice | sign and five magnitude bits of binary-weighted 45 nA unit sources into fb, half-unit source for the search |
 | core | circuits/core.spice | preamp and idac, the block to be drawn |
 | comparator | circuits/comparator.spice | three comparators against vref and vref +/- 70 mV, three-state arming latch cleared by cal and disarm |
 | tracker | circuits/tracker.spice | NMOS and PMOS followers on a hold capacitor, preset at each arming change, crest and trough marks |

@@ -56,3 +56,28 @@ logic as 0 to x and then x to 1, both of which are posedges in Verilog, so some 
 twice. The bridge now has one threshold at half the supply, and the calibration takes its 44
 periods whatever the edge.
 
+
+## Maximum step of the decoding decks
+
+The 0.1 us maximum step of the 20 kb/s records was set while the earlier trackers' latches
+misfired at larger steps. The rebuilt tracker has no latch, and its own step bench (tracker_fine)
+moves no mark by more than 0.042 us at a 0.25 us maximum step. The decoding decks now take half a
+percent of a bit cell, 0.25 us at 20 kb/s, and at most 1 us, a quarter of the clock period, so
+that at 2 kb/s every half period of the clock still holds points. Two records at tt were run at a
+quarter of their step (no other record or corner was), through the deck's step_cells parameter (`signoff sim signoff/channel.toml
+decode_long --corner tt --at gain_sel=1 --at head_mvpp=4 --at bitrate=20000 --at step_cells=S`
+and the same for decode_short at 7 mVpp, 2 kb/s; channel with the core extracted):
+
+| record | maximum step | accepted points | bit errors | interval error | CPU, one thread |
+|---|---|---|---|---|---|
+| long, 20 kb/s, 4 mVpp | 0.1 us | 15,232 | 0 | 0.227% | 101 s |
+| long, 20 kb/s, 4 mVpp | 0.25 us | 7,829 | 0 | 0.175% | 83 s |
+| long, 20 kb/s, 4 mVpp | 0.0625 us | 23,584 | 0 | 0.217% | |
+| short, 2 kb/s, 7 mVpp | 1 us | 7,018 | 0 | 0.082% | 159 s, beside two other runs |
+| short, 2 kb/s, 7 mVpp | 0.5 us | 12,810 | 0 | 0.058% | 192 s, beside two other runs |
+| short, 2 kb/s, 7 mVpp | 0.25 us | 24,575 | 0 | 0.041% | 257 s, beside two other runs |
+
+The interval errors move by less than 0.06 percentage points (0.02 us at 20 kb/s, 0.2 us at 2 kb/s) against a
+limit of 5%. The CPU times of the 20 kb/s record are of a copy of its run deck run alone with
+`rusage`; its cost is mostly Newton iterations (45,544 at 0.25 us against 52,260 at 0.1 us), so
+the larger step saves less than its share of points.

@@ -8,7 +8,7 @@ The picture is generated from build/layout/core.gds by doc/plots/plot_core_layou
 
 ## Floorplan
 
-The core is 171 by 201 um (34,490 um² as signoff measures it). Four arrays are stacked from the bottom, each in its own guard ring, with the strap columns to their right.
+The core is 171 by 233 um (39,973 um² as signoff measures it). Four arrays are stacked from the bottom, each in its own guard ring, with the strap columns to their right.
 
 | array | ring | rows, bottom to top | dummies |
 |---|---|---|---|
@@ -42,7 +42,7 @@ Each DAC polarity is two rows of unit sources in which every unit is paired with
 
 | array | lower row | upper row |
 |---|---|---|
-| NMOS | d r43r4r2sr43r4r1h0r43r4r2sr43r4r d | d r4r34rs2r4r34rdh1r4r34rs2r4r34r d |
+| NMOS | d r43r4r2s4r3r41rh04r3r42sr4r34r d | d r43r4rs24r3r4dhr14r3r4s2r4r34r d |
 | PMOS | d 4342r4341h04342r434 d | d 434r2434dh1434r2434 d |
 
 Rg is the middle segment of the feedback row. The 24 segments of the lower part of Rf are spread evenly over each half of the string and mirrored about Rg, so the upper part, the lower part and Rg share one centroid. The chain enters at the right (out), runs leftwards through the upper segments and back through the lower ones, so every other segment is turned over and each chain node joins two ends on the same side of the row. The nulling resistor xnull has its own place beyond the string, between dummies.
@@ -60,28 +60,28 @@ All from `signoff run signoff/core.toml` (whole, extracted core, corners tt, ss_
 | check | result |
 |---|---|
 | DRC, kit's KLayout deck and Magic's full rules | no violation |
-| LVS against core with preamp and idac from their own cell files | 259 devices and 17 ports match, dummies dropped as shorted |
-| extraction, C only | 3,928 fF of wiring |
+| LVS against core with preamp and idac from their own cell files | 257 devices and 17 ports match, dummies dropped as shorted |
+| extraction, C only | 4,359 fF of wiring |
 | planted fault (dummy in pair) | caught by lvs |
 
 core_dac_span, the DAC span referred to the preamplifier input, the smaller of the two signs (extracted core, limit at least 12 mV):
 
 | corner | gain_sel = 0 (28 dB) | gain_sel = 1 (38 dB) |
 |---|---|---|
-| tt | 12.59 mV | 12.99 mV |
-| ss_cold | 12.38 mV | 12.77 mV |
-| ff_hot | 12.62 mV | 13.02 mV |
+| tt | 13.36 mV | 13.79 mV |
+| ss_cold | 13.39 mV | 13.81 mV |
+| ff_hot | 13.16 mV | 13.58 mV |
 
-These equal the schematic's figures in the offset DAC notes to the last digit shown, since the bench is a set of operating points and the drawn resistors extract at the schematic's l = 20.1.
+The bench takes iref and ibias from the bias block's schematic. The spans equal the schematic's to the last digit shown, since the bench is a set of operating points and the drawn resistors extract at the schematic's l = 20.1.
 
 Extracted wiring capacitance of the main analog nets, from the pex netlist of the same run (each net's total, coupling included):
 
 | net | total (fF) | largest parts (fF) |
 |---|---|---|
-| inp | 81.8 | vss 50.1, vref 13.5, stage1 7.8 |
-| fb | 156.0 | vss 75.1, mirror 31.2, vdd 13.9, idac pbank 10.9 |
-| out | 165.3 | stage1 36.3, vss 31.9, vdd 24.8, tap 21.7 |
-| stage1 | 231.9 | vdd 54.2, zero 52.6 (in parallel with the Miller capacitor), mirror 39.4, out 36.3 |
+| inp | 88.0 | vss 53.3, vref 16.5, stage1 7.8, tail 5.7 |
+| fb | 161.0 | vss 78.6, mirror 32.7, vdd 13.9, idac pbank 10.9 |
+| out | 170.3 | stage1 37.8, vss 32.3, vdd 24.8, tap 24.7 |
+| stage1 | 236.2 | vdd 55.7, zero 52.6 (in parallel with the Miller capacitor), mirror 40.1, out 37.8 |
 
 Preamplifier phase margin. The preamp_loop bench opens the loop inside the preamplifier, between the output stage and what it drives, so it runs on the schematic only (`signoff sim signoff/channel.toml preamp_loop --at gain_sel=0,1`). For an estimate on the drawn core, a scratch copy of that deck, kept outside the project, took the extracted netlist with the drains of the output stage and sink and the nulling resistor moved from out to a separate drive node, and broke the loop there with the bench's own probes.
 
@@ -94,7 +94,7 @@ Preamplifier phase margin. The preamp_loop bench opens the loop inside the pream
 | ff_hot | 0 | 84.9 | 85.8 | 18.2 |
 | ff_hot | 1 | 88.3 | 90.0 | 18.3 |
 
-On the extracted core the margin is 1 to 2 degrees higher and the gain-bandwidth 5 to 7% lower than on the schematic, which fits the added wiring capacitance on stage1.
+On the extracted core the margin is 1 to 2 degrees higher and the gain-bandwidth 5 to 7% lower than on the schematic, which fits the added wiring capacitance on stage1. That estimate was made on the layout before the DAC units went from l = 8 to l = 16, which added 5 fF to fb and 4 fF to stage1; the channel's preamp_peaking row, which runs on the extracted core, was met at 0 dB after the change.
 
 ## Design failures met
 
@@ -111,7 +111,7 @@ KLayout's deck and LVS passed at their first run, and the extraction at every co
 ## Not checked
 
 - Antenna and density rules are not run by signoff for this cell (density is judged only on cells marked as finished tiles), and were not checked otherwise. Inside the core the input gates hang on m2 tracks and an m3 strap of more than 100 um with no diode.
-- Mismatch was not simulated on the extracted core.
+- `signoff run signoff/core.toml` simulates no mismatch.
 - The MIM's bottom plate (zero) lies over the m2 tracks of the NMOS DAC rows and couples 3.6 fF to the half-source switch node and 3.1 fF to the NMOS bank.
-- The channel's benches have not been run with the extracted core in place of the schematic. In a scratch copy of the channel configuration that listed the core's layout, idac_span ran and the noise bench stopped, because it reads the noise of xcore.xpreamp.xfeedback.xground, a device that the flat extracted netlist does not have.
+- Mismatch samples of the channel configuration, whose benches take the extracted core, were not compared with the same samples on the schematic core.
 - The layout is not compacted: the strap region is 40 um wide and the arrays keep the width of the widest row.

@@ -6,18 +6,20 @@ Each bit has a series switch from its units to a bank node, and each bank has a 
 
 ## Figures
 
-Schematic, signoff sim of idac_span with a vref/R stand-in for iref (a transistor OTA forcing vref across 900 kOhm of res_high_po).
+Extracted core, `signoff run signoff/core.toml` (idac_span with iref and ibias from the bias block's schematic):
 
 | corner | gain_sel | span (mV) | step (mV) | DNL (LSB) | half unit (LSB) | closed-loop gain |
 |---|---|---|---|---|---|---|
-| tt | 1 | 12.99 | 0.420 | 0.011 | 0.49 | 77.7 |
-| tt | 0 | 12.59 | 0.407 | 0.011 | 0.49 | 24.9 |
-| ss_cold | 1 | 12.77 | 0.416 | 0.026 | 0.49 | 77.5 |
-| ss_cold | 0 | 12.38 | 0.403 | 0.026 | 0.49 | 25.1 |
-| ff_hot | 1 | 13.02 | 0.420 | 0.007 | 0.49 | 77.7 |
-| ff_hot | 0 | 12.62 | 0.407 | 0.007 | 0.49 | 24.9 |
+| tt | 1 | 13.79 | 0.446 | 0.013 | 0.48 | 77.8 |
+| tt | 0 | 13.36 | 0.432 | 0.013 | 0.48 | 24.9 |
+| ss_cold | 1 | 13.81 | 0.450 | 0.037 | 0.48 | 77.7 |
+| ss_cold | 0 | 13.39 | 0.436 | 0.037 | 0.48 | 25.1 |
+| ff_hot | 1 | 13.58 | 0.439 | 0.008 | 0.48 | 77.6 |
+| ff_hot | 0 | 13.16 | 0.425 | 0.008 | 0.48 | 24.9 |
 
-The core's supply current rises by 1.2 uA at full-scale source and by 0.1 uA at full-scale sink (tt). The DAC's own draw from vdd is the 167 nA of the PMOS reference plus the selected units. The 1 uA of iref is sourced by the bias block.
+Over 10 fixed-seed mismatch samples at tt a range (the channel configuration's dac_span_mismatch and dac_monotonic_mismatch rows), see the results of the whole sign-off run in the README.
+
+The DAC's own draw from vdd is the 182 nA of the PMOS reference plus the selected units. The 1 uA of iref is sourced by the bias block.
 
 ## Failures met
 
@@ -25,8 +27,10 @@ The core's supply current rises by 1.2 uA at full-scale source and by 0.1 uA at 
 
 **Short switches at ff_hot.** With L = 0.15 every unselected bit switch leaked about 0.1 LSB into the bank at ff_hot, so each bit fell short by that much when selected and the DNL was 0.34 LSB. With L = 1 it is 0.007 LSB.
 
+**Span over mismatch.** With 0.5/8 units, a 24-unit iref diode and a stand-in for the bias block in the span bench, 10 mismatch samples gave a span of 11.02 mV at worst in the 28 dB range against 12 mV, and a DNL of 0.49 LSB against 0.5 (whole sign-off run). Source and sink spans moved together, so the larger part was common to both banks: the stand-in's single lvt mirror (about 5% sigma). With the bias block itself in the bench, the worst sample was 11.45 mV and the DNL 0.61 LSB: the bias block's vref/R mirror adds about 2% sigma, and the units' own mismatch (estimated from the kit's constants at about 3% a unit, gm/ID near 17) sets the DNL. The units are now 0.5/16 (estimated at about 1.7% a unit) and the iref diode 22 units, so the step is 0.43 to 0.45 mV and the span 13.2 mV at its lowest corner; the same 10 samples then gave 12.49 mV at worst (sample 9, where both signs fall together by 7%) and a DNL of 0.38 LSB (`signoff sim signoff/channel.toml idac_span --corner tt --samples 10`). Lengthening the bias block's vref/R mirror to l = 8 as well raised sample 9 only to 12.72 mV and lowered the bias loop's phase margin at ff_hot from 70.7 to 56.0 degrees, so the bias block was left as it was.
+
 **Full scale beyond the output swing.** The first idac_span deck read the output shift at each code with the input at vref. In the 38 dB range full scale moves out by about 1 V, beyond its swing, and the upper codes read as a DNL of 0.86 LSB. The deck now meets each code with a head emf of the opposite sign (0.4 mV a step) and takes the shift at the input.
 
 ## Not run yet
 
-Mismatch (the unit sigma estimate is about 0.2 LSB on the 16-unit bit), sleep parking and the settling of a code change have not been simulated.
+Sleep parking and the settling of a code change have no bench of their own; the calibration benches run both through the channel.
