@@ -40,7 +40,7 @@ signoff: logic
 decode: setup logic
 	signoff sim $(CONFIG) decode_long --corner tt --at gain_sel=1 --at head_mvpp=7 --at bitrate=20000 -j 1 --out build/decode
 
-# each block's shortest bench at the crossings of the ranges, outside CI; doc/crossings.md keeps the table
+# each block's shortest bench at the crossings of the ranges, outside CI; the Crossings document keeps the table
 crossings: logic layout
 	signoff sim benches/crossings.toml comparator tracker preamp_loop idac_span bias_loop startup supply -j 4 --out build/crossings
 

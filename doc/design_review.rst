@@ -122,9 +122,9 @@ review, so C1 here is not the C1 of the table above.
        diode-connected twin so that a level-shifted image of the hold equals the output while it
        moves toward the extremum, and a mark comparator sees the output and the held level
        through the same shifter, one resistor margin apart (4.4 to 5.9 mV), on both sides.
-     - Rows tracker_delay (1.52 to 1.73 us over tt, ss_cold and ff_hot), tracker_asymmetry
-       (-0.14 to 0.14 us) and tracker_step (0.022 us at most); interval_38db 0.88% and
-       interval_28db 0.65% at worst over the corners (channel, core extracted).
+     - Rows tracker_delay (1.54 to 1.72 us over tt, ss_cold and ff_hot), tracker_asymmetry
+       (-0.04 to 0.24 us) and tracker_step (0.026 us at most); interval_38db 1.12% and
+       interval_28db 0.89% at worst over the corners (channel, core extracted).
    * - T2
      - A preset switch (pfet_01v8 2/0.15) leaked 8 to 29 nA into the hold node at ff_hot, so
        2 kb/s marks were lost.
@@ -141,16 +141,17 @@ review, so C1 here is not the C1 of the table above.
      - Removed with T1: no current threshold is left.
      - Row tracker_marks (every mark after its extremum and within 5% of a bit cell of it),
        1 at every corner and in all 20 mismatch samples (tracker_marks_mismatch); the 2 kb/s marks
-       come 10.1 to 12.2 us after their extremum.
+       come 10.2 to 12.8 us after their extremum.
    * - T4
      - The lvt sense mirrors' mismatch (9 to 19 mV threshold sigma) gave a crest/trough
        asymmetry sigma of 1 to 2 us; no run covered intervals over mismatch.
      - risks the interval rows on silicon
-     - Removed with T1; the loop amplifiers (loop offset sigma 1.3 and 1.1 mV) and the mark
+     - Removed with T1; the loop amplifiers (loop error sigma 1.4 and 1.15 mV) and the mark
        comparators are sized for the asymmetry budget.
-     - Rows tracker_asymmetry_mismatch (-0.66 to 0.26 us over 20 samples), tracker_delay_mismatch
-       (1.93 us at worst), interval_38db_mismatch and interval_28db_mismatch (1.39% at worst over
-       10 samples each, whole channel, core extracted).
+     - Rows tracker_asymmetry_mismatch (-0.64 to 0.39 us over 20 samples), tracker_delay_mismatch
+       (2.03 us in sample 2 against 2 us, open in signoff/pending), interval_38db_mismatch and
+       interval_28db_mismatch (1.33% at worst over 10 samples each, whole channel, core
+       extracted).
    * - T5
      - A swipe whose speed changes within the record got a trough mark 1.5 us after arming,
        6.6 us before its extremum, at ss_cold.
@@ -159,7 +160,7 @@ review, so C1 here is not the C1 of the table above.
        active loop has taken the hold over, and the hold only follows the output toward the
        extremum.
      - Rows swipe_errors_38db, swipe_errors_28db (0 at every corner), swipe_interval_38db and
-       swipe_interval_28db (0.48% at worst, ss_cold), a record slowing to 80% and back, read by a
+       swipe_interval_28db (0.49% at worst, ff_hot), a record slowing to 80% and back, read by a
        decoder that follows the speed.
    * - S1
      - The search ends with the output at the search comparator's own trip point, so its
@@ -167,7 +168,7 @@ review, so C1 here is not the C1 of the table above.
        at ff_hot in the 38 dB range.
      - risks active_current, wastes current everywhere
      - The search comparator's tail is switched off and its output parked low while cal is low.
-     - Row active_current_corners (both ranges, every corner): 34.6 to 58.2 uA with the rebuilt
+     - Row active_current_corners (both ranges, every corner): 34.1 to 58.1 uA with the rebuilt
        tracker, and the two ranges within 2 nA of each other at every corner (supply bench,
        core extracted).
    * - C1
@@ -176,7 +177,9 @@ review, so C1 here is not the C1 of the table above.
      - blocks the CI aim
      - The clock pin feeds the logic directly (its own clock tree belongs to the logic), from a
        bench source without breakpoints; the logic's input bridge has one threshold, since an
-       undefined band made two posedges of one slow edge.
-     - The README's record of the points per clock edge, the longest run's CPU time and the
-       whole run's wall time.
+       undefined band made two posedges of one slow edge. With the latch-free tracker the
+       20 kb/s records take a 0.25 us maximum step, checked against a quarter of it.
+     - The README's record of the points per clock period, the longest run's CPU time and the
+       whole run's wall time: a fresh-clone `bash .ci/run` of the extracted core and the
+       mismatch rows took 28 min 33 s and 205 CPU minutes on 8 cores.
 

@@ -23,7 +23,7 @@ def main(argv):
     record = decode.read_values(folder / "record.txt")
     wave = decode.read_columns(folder / "marks.txt", ["time", "v(crest)", "v(trough)", "v(xchannel.out)"])
     cell = 1.0 / record["bitrate"]
-    cells, signs = decode.read_truth(record_name)
+    cells, signs, _ = decode.read_truth(record_name)
     extrema = (record["record_start"] + cells * cell) * 1e6
     time = wave["time"] * 1e6
     shown = time > record["record_start"] * 1e6
@@ -40,7 +40,7 @@ def main(argv):
     bottom.set_xlabel("time (us)")
     bottom.set_yticks([])
     bottom.legend(loc="upper right", fontsize=8)
-    top.set_title(f"{record_name} record, {record['bitrate'] / 1e3:g} kb/s (schematic, tt); "
+    top.set_title(f"{record_name} record, {record['bitrate'] / 1e3:g} kb/s (core extracted, tt); "
                   "grey lines: head extrema", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=80)

@@ -24,7 +24,7 @@ every range change with a successive-approximation search that drives a bidirect
 | idac | circuits/idac.spice | sign and five magnitude bits of binary-weighted 45 nA unit sources into fb, half-unit source for the search |
 | core | circuits/core.spice | preamp and idac, the block to be drawn |
 | comparator | circuits/comparator.spice | three comparators against vref and vref +/- 70 mV, three-state arming latch cleared by cal and disarm |
-| tracker | circuits/tracker.spice | NMOS and PMOS followers on a hold capacitor, preset at each arming change, crest and trough marks |
+| tracker | circuits/tracker.spice | closed-loop peak detectors: an NMOS and a PMOS follower, each driven by an OTA, on a hold capacitor a side that waits at a replica level outside its arming state; mark comparators with a fixed margin |
 | bias | circuits/bias.spice | beta multiplier with start-up and power-down, vref/R currents for the DAC and the thresholds |
 | channel | circuits/channel.spice | the top: head termination and switches, kit standard-cell buffers at the logic interface, wire loads |
 | sar_cal | logic/sar_cal.sv | calibration search, ready, and the arming time-out that returns the latch to idle after 1 ms |
@@ -47,47 +47,81 @@ cells and units of head_mvpp by benches/stimulus.py (benches/stimuli/, generated
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet) and from one run of `bash .ci/run`
-(`signoff run signoff/channel.toml` at tt, ss_cold and ff_hot) in a fresh clone of this commit.
-Rows not met stand in signoff/pending.
+All figures are from one fresh-clone `bash .ci/run` of the commit that sized the tracker's mark
+comparator and crest OTA loads: `signoff run signoff/core.toml` (the drawn core alone) and then
+`signoff run signoff/channel.toml` at tt, ss_cold and ff_hot, with mismatch rows over fixed-seed
+samples at tt. Every channel bench that holds the core (preamp and idac) simulates its extracted
+layout; the comparator, tracker, bias and kit cells are simulated from their schematics, and so
+is preamp_loop, which opens the loop inside the preamplifier. The run ended in SIGNOFF OPEN: the
+rows still open stand in signoff/pending.
 
-| row | limit | tt | worst corner | status |
+| row (specification) | limit | tt | worst | status |
 |---|---|---|---|---|
-| bit errors, long record, 20 kb/s, both ranges, both range ends | 0 | 0 | 0 | met |
-| bit errors, long record, 2 kb/s, 4 mVpp (38 dB) and 12 mVpp (28 dB) | 0 | 0 | 16 at ff_hot | pending |
+| bit errors, long record, 20 kb/s, both ranges, both range ends | 0 | 0 | 0 at every corner | met |
+| bit errors, long record, 2 kb/s, 4 mVpp (38 dB) and 12 mVpp (28 dB) | 0 | 0 | 0 at every corner | met |
 | bit errors, short and long records at 7 and 21 mVpp, 2 and 20 kb/s (typical) | 0 | 0 | | met |
 | bit errors, short record, 12 mVpp, 20 kb/s, every corner | 0 | 0 | 0 | met |
-| interval error, 38 dB, 20 kb/s | 5% | 2.5% | 8.0% at ff_hot, 4 mVpp | pending |
-| interval error, 28 dB, 20 kb/s | 5% | 2.3% | 8.7% at ff_hot, 12 mVpp | pending |
-| offset after calibration, 20 mismatch samples, both ranges | 35 mV | 17.4 mV | | met |
-| offset before calibration (reported) | | 1.2 to 140.5 mV | | |
-| crest / trough arming threshold | 55 to 85 mV | 75.9 / 77.0 mV | 73.3 to 77.0 mV | met |
-| active supply current | 100 uA | 33.1 uA | | met |
-| sleep current, ff_hot | 2 uA | | 0.15 uA | met |
-| preamplifier phase margin, both ranges | 45 deg | 85.9 deg | 85.1 deg | met |
+| interval error, 38 dB, 20 kb/s | 5% | 0.17% | 1.12% at ff_hot, 12 mVpp | met |
+| interval error, 28 dB, 20 kb/s | 5% | 0.20% | 0.89% at ff_hot, 36 mVpp | met |
+| offset after calibration, 20 mismatch samples, both ranges | 35 mV | | 20.1 mV | met |
+| offset before calibration, 20 mismatch samples (reported) | | 1.6 to 125.5 mV | | |
+| crest / trough arming threshold | 55 to 85 mV | 75.9 / 77.1 mV | 73.4 to 77.1 mV | met |
+| active supply current | 100 uA | 44.8 uA | | met |
+| sleep current, ff_hot | 2 uA | | 0.093 uA | met |
+| preamplifier phase margin, both ranges (schematic) | 45 deg | 85.8 deg | 84.6 deg at ff_hot | met |
 | bias settling, ramps of 1 us and 1 ms, wake-up | 50 us | 0.65 us | 0.70 us | met |
-| input noise, 38 dB (stretch, .noise estimate) | 20 uVrms | 11.2 uVrms | | met |
-| bit errors at 3 mVpp (stretch) | 0 | 11 at 2 kb/s | | missed |
+| input noise, 38 dB (stretch, .noise estimate) | 20 uVrms | 11.6 uVrms | | met |
+| bit errors at 3 mVpp, 2 and 20 kb/s (stretch) | 0 | 0 | | met |
 | model rows, logic bench, reset test and flow | | | | not built, pending |
 
 The project's own rows, each from a finding of the design review:
 
-| row | limit | tt | worst corner | status |
+| row | limit | tt | worst | status |
 |---|---|---|---|---|
 | short record opening with a trough, 12 mVpp, 20 kb/s | 0 errors | 0 | 0 | met |
 | two cards after one calibration, the second opening on the polarity that closed the first | 0 errors | 0 | | met |
+| swipe slowing to 80% and back within the record, both ranges, read by a speed-following decoder | 0 errors, 5% | 0, 0.23% | 0, 0.49% at ff_hot | met |
 | calibration code moved by a card swiped during the sign decision | 1 LSB | 0 | 0 | met |
-| offset DAC span, input-referred, both ranges | 12 mV | 12.59 mV | 12.38 mV at ss_cold | met |
-| ready after a reset that follows a 1 us or 1 ms supply ramp, and after wake-up | 200 us | 174 us | 174 us | met |
-| bias vref/R loop phase margin | 45 deg | 77.8 deg | 70.7 deg | met |
-| tracker bench: marks, preset, crest/trough asymmetry, droop | see channel.toml | preset 0.15 us, asymmetry -0.52 us | void at ff_hot | pending |
+| offset DAC span, input-referred, both ranges | 12 mV | 13.36 mV | 13.16 mV at ff_hot | met |
+| offset DAC span, 10 mismatch samples a range | 12 mV | | 12.49 mV | met |
+| offset DAC largest step error, corners and 10 mismatch samples a range | 0.5 LSB | 0.013 | 0.38 (mismatch) | met |
+| search code headroom after calibration, 20 mismatch samples a range | 1 LSB | | 27 LSB | met |
+| arming thresholds, 20 mismatch samples | 55 to 85 mV | | 67.7 to 83.4 mV | met |
+| interval error, 10 mismatch samples a range, low end, 20 kb/s | 5% | | 1.33% | met |
+| active current, both ranges, every corner | 100 uA | 44.8 uA | 58.1 uA at ff_hot | met |
+| preamplifier closed-loop peaking, extracted core | 2.3 dB | 0 dB | 0 dB | met |
+| ready after a reset that follows a 1 us or 1 ms supply ramp, and after wake-up | 200 us | 175.3 us | 175.3 us | met |
+| bias vref/R loop phase margin | 45 deg | 77.8 deg | 70.7 deg at ff_hot | met |
+| tracker marks: one per extremum, after it, in its own arming state | 1 | 1 | 1, and in all 20 samples | met |
+| tracker mark delay after the extremum, 150 and 480 mV at 20 kb/s | 2 us | 1.54 us | 1.72 us at ff_hot | met |
+| tracker mark delay, 20 mismatch samples | 2 us | | 2.03 us in sample 2 | open |
+| tracker crest/trough asymmetry, corners and 20 mismatch samples | +/-1 us | 0.05 us | -0.64 to 0.39 us | met |
+| tracker preset, droop, step shift, current | 2.3 us, 0.2 mV/us, 0.1 us, 15 uA at tt | 0.48 us, 0.008, 0.021, 13.0 uA | 0.69 us, 0.092, 0.026 | met |
+
+The drawn core, `signoff run signoff/core.toml` in the same CI run: DRC clean with the kit's
+KLayout deck and Magic's rules, LVS of 257 devices and 17 ports, 4,359 fF of extracted wiring,
+39,973 um², DAC span 13.16 to 13.81 mV on the extracted core, and the planted fault (a dummy joined
+into the input pair) caught by LVS. The channel's planted fault (the NMOS bank's sign switch on the
+wrong polarity, drawn again into the layout) is caught by the dac_span row.
+
+![core layout](doc/plots/core_layout.png)
+
+The core as drawn by layout/core.py (`make layout`), rendered from build/layout/core.gds by
+doc/plots/plot_core_layout.py.
+
+The crossings of the ranges that the three corners do not reach (slow transistors hot, fast
+transistors cold at either supply, passives against transistors) run outside CI with `make
+crossings`; the Crossings document holds its last run. There, every row is met except the
+tracker's mark delay at ff_hot_high_rc, 2.06 us for the 0.48 V trough, which stands in
+signoff/pending under the project key crossing-tracker-delay.
 
 ![decoding at typical](doc/plots/decode_long_tt_20k.png)
 
-The long record at tt, 38 dB range, 7 mVpp, 20 kb/s (schematic, `signoff sim signoff/channel.toml
-decode_long --corner tt`, plotted by doc/plots/plot_decode.py from that run's folder): every crest
-and trough is marked about 6 us after the head's extremum, and the intervals agree within 1.2% of a
-bit cell.
+The long record at tt, 38 dB range, 7 mVpp, 20 kb/s, from the run folder of that CI run
+(decode_long, core extracted), plotted by doc/plots/plot_decode.py: every crest and trough is
+marked about 2.6 us after the head's extremum (the first mark; the head's termination and the
+preamplifier add their own delay to the tracker's), and the intervals agree within 0.14% of a bit
+cell.
 
 ## Sign-off
 
@@ -104,7 +138,9 @@ signoff on the image; Python packages from PyPI):
 | command | what it does |
 |---|---|
 | `make decode` | decodes the 00000001101000001 record at typical, 38 dB range, 7 mVpp, 20 kb/s, and prints bit_errors and interval_error_pct |
-| `bash .ci/run` | the test command: installs the Python packages, builds the logic, runs pytest, then `signoff run signoff/channel.toml` whole |
+| `bash .ci/run` | the test command: installs the Python packages, builds the logic and the core's layout, runs pytest, then `signoff run signoff/core.toml` and `signoff run signoff/channel.toml`, each whole |
+| `make layout` | draws the core (preamp and idac) into build/layout/core.gds |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI |
 
 `make tables` rewrites the gm/ID tables in sizing/tables from the kit's models, and `make stimuli`
 rewrites the head records.
@@ -115,14 +151,18 @@ Measured on this machine (8 cores), as a benchmark rather than a timed test:
 
 | what | figure | run |
 |---|---|---|
-| CPU time of the longest transient, decode_long at 2 kb/s (tt, 38 dB, 4 mVpp, 11.3 ms of circuit time, about 104,000 time points) | 735 s | `signoff sim ... decode_long --corner tt`, one ngspice thread |
-| wall time of the whole CI run on 8 cores | 33 min 13 s (222 CPU minutes) | `bash .ci/run` in a fresh clone with an empty HOME |
+| wall time of the whole CI run | 28 min 33 s (205 CPU minutes) | `bash .ci/run` in a fresh clone with an empty HOME |
+| CPU time of the longest transient, decode_two (two cards, tt, 38 dB, 7 mVpp, 20 kb/s, 20,988 accepted points) | 167 s | its run deck from that CI run, run again alone with one ngspice thread |
+| CPU time of a 2 kb/s record, decode_long (tt, 28 dB, 21 mVpp, 11.3 ms, 12,879 accepted points) | 153 s | the same way |
+| time points a clock period beyond the maximum step's own grid, 2 kb/s (1 us step) | 0.6 (12% of the points) | accepted points of decode_long tt, 38 dB, 4 mVpp in that CI run |
+| the same, 20 kb/s (0.25 us step) | 6.4 (29% of the points) | the same record at 20 kb/s |
 
-The CI run is above the 30 minutes it aims at. The 2 kb/s records set its length: nine of them
-run at 12 to 17 minutes each, in parallel with everything else. The clock edges of the calibration logic account for most time points, since the
-250 kHz clock runs through the whole record.
+The last two rows count every accepted point that the maximum step's grid does not account for,
+so they bound the cost of the clock's edges from above; the rest of such points fall at the
+channel's own events. The clock runs through every record at 250 kHz.
 
 ## Documents
 
-doc/design_review.rst holds the findings of the design review with their fixes and covering tests,
-and doc/notes/ the design failures met in each block, with cause and fix.
+In doc/: the Design review table holds the findings of the design review with their fixes and
+covering tests, the Crossings document the last run at the crossings of the ranges, and the design
+notes of each block (notes/) the design failures met there, with cause and fix.

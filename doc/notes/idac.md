@@ -17,7 +17,7 @@ Extracted core, `signoff run signoff/core.toml` (idac_span with iref and ibias f
 | ff_hot | 1 | 13.58 | 0.439 | 0.008 | 0.48 | 77.6 |
 | ff_hot | 0 | 13.16 | 0.425 | 0.008 | 0.48 | 24.9 |
 
-Over 10 fixed-seed mismatch samples at tt a range (the channel configuration's dac_span_mismatch and dac_monotonic_mismatch rows), see the results of the whole sign-off run in the README.
+Over 10 fixed-seed mismatch samples at tt a range, in the sign-off run recorded in the README (extracted core, bias block from its schematic): the span is 12.49 mV at worst (28 dB, sample 9) and 12.49 to 13.98 mV over the 20 values (dac_span_mismatch), the DNL 0.38 LSB at worst (dac_monotonic_mismatch), and over the 40 calibrations of the offset rows the search ends with at least 27 codes of headroom (trim_inside_span).
 
 The DAC's own draw from vdd is the 182 nA of the PMOS reference plus the selected units. The 1 uA of iref is sourced by the bias block.
 

@@ -78,43 +78,44 @@ From the gm/ID tables (model, sizing/tracker.py) at ss_cold:
 
 ## Results
 
-Tracker bench, schematic, `signoff sim signoff/channel.toml tracker --samples 20` (the same figures come out of the whole `signoff run signoff/channel.toml`):
+All from one fresh-clone `bash .ci/run` of the commit that sized the mark comparator and crest OTA loads, whose `signoff run signoff/channel.toml` is the run recorded in the README. Tracker bench, schematic (`signoff sim signoff/channel.toml tracker --samples 20` gives the same figures):
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | marks_ok | 1 | 1 | 1 | 1 |
-| crest / trough delay, 150 mV at 20 kb/s (us) | 1.52 / 1.45 | 1.53 / 1.39 | 1.39 / 1.53 | |
-| crest / trough delay, 480 mV at 20 kb/s (us) | 1.09 / 1.18 | 1.12 / 1.02 | 1.04 / 1.73 | |
-| delay_max_us | 1.52 | 1.53 | 1.73 | 2 |
-| asymmetry_us | -0.06 | -0.14 | 0.14 | +/-1 |
-| crest / trough delay at 2 kb/s (us) | 11.2 / 11.6 | 11.4 / 10.1 | 10.7 / 12.2 | 25 |
-| preset_us | 0.47 | 0.73 | 0.34 | 2.3 |
+| crest / trough delay, 150 mV at 20 kb/s (us) | 1.49 / 1.54 | 1.59 / 1.55 | 1.39 / 1.63 | |
+| crest / trough delay, 480 mV at 20 kb/s (us) | 1.07 / 1.25 | 1.15 / 1.05 | 0.99 / 1.72 | |
+| delay_max_us | 1.54 | 1.59 | 1.72 | 2 |
+| asymmetry_us | 0.05 | -0.04 | 0.24 | +/-1 |
+| crest / trough delay at 2 kb/s (us) | 10.9 / 12.1 | 11.2 / 10.9 | 10.2 / 12.8 | 25 |
+| preset_us | 0.48 | 0.69 | 0.34 | 2.3 |
 | droop_mv_per_us | 0.008 | 0.003 | 0.092 | 0.2 |
-| tracker_record_ua | 12.96 | 10.28 | 16.96 | 15 at tt |
-| tracker_sleep_na | 2.2 | 2.0 | 4.4 | |
+| tracker_record_ua | 12.96 | 10.26 | 16.96 | 15 at tt |
+| tracker_sleep_na | 2.2 | 2.0 | 5.4 | |
 
-Over the 20 mismatch samples at tt in the same run, marks_ok is 1 in every sample, delay_max_us spans 1.34 to 1.93 us and asymmetry_us -0.66 to 0.26 us. The worst delay is the crest of sample 2, whose crest OTA has 3.0 mV of pair offset and 3.9 mV of load offset in the same direction (4.5 mV at the input).
+Over the 20 mismatch samples at tt in the same run, marks_ok is 1 in every sample, delay_max_us spans 1.25 to 2.03 us and asymmetry_us -0.64 to 0.39 us. The worst delay is the crest of sample 2, whose crest loop error is -4.3 mV (its OTA's pair and load offsets in the same direction), so it stays open (see the open points). The loop errors have a sigma of 1.4 mV (crest) and 1.15 mV (trough) over the 20 samples.
 
 ### Simulator step
 
-`signoff sim signoff/channel.toml tracker_fine` compares the marks at the bench's 0.1 us maximum step with those at 25 ns. The largest shift is 0.019 us at tt, 0.022 us at ss_cold and 0.014 us at ff_hot (schematic).
+The tracker_fine bench compares the marks at the bench's 0.1 us maximum step with those at 25 ns. The largest shift is 0.021 us at tt, 0.026 us at ss_cold and 0.017 us at ff_hot (row tracker_step, same run, schematic).
 
-The same bench at larger steps (`signoff sim signoff/channel.toml tracker_fine --corner tt --at max_step=250n --at max_step=500n --at max_step=1u`) gives 0.042 us at 0.25 us, 0.123 us at 0.5 us and 0.143 us at 1 us. At 1 us the 2 kb/s marks move by 0.011 us (crest) and 0.089 us (trough), and the larger shifts are those of the 20 kb/s marks. The largest maximum step that keeps every mark within 0.1 us is therefore 0.25 us.
+The same bench at larger steps (`signoff sim signoff/channel.toml tracker_fine --corner tt --at max_step=250n --at max_step=500n --at max_step=1u`, on the tracker before the loads were resized) gave 0.042 us at 0.25 us, 0.123 us at 0.5 us and 0.143 us at 1 us. At 1 us the 2 kb/s marks moved by 0.011 us (crest) and 0.089 us (trough), and the larger shifts were those of the 20 kb/s marks. The largest maximum step that kept every mark within 0.1 us was 0.25 us.
 
 ### Channel
 
-The whole configuration, `signoff run signoff/channel.toml`, with this tracker and the core extracted (tracker, comparator and bias from their schematics), before the DAC's units were lengthened (doc/notes/idac.md):
+The same run, channel with the core extracted (tracker, comparator and bias from their schematics):
 
 | rows | runs | bit errors | interval error, worst |
 |---|---|---|---|
-| decode_long at tt, ss_cold and ff_hot, both ranges and range ends, 2 and 20 kb/s | 24 | 0 | 0.88% (ff_hot, 38 dB, 12 mVpp, 20 kb/s) |
-| decode_long, 10 fixed-seed mismatch samples a range, 20 kb/s, low end of each range, tt | 20 | 0 | 1.39% (sample 10 in both ranges) |
-| decode_short at every corner, both polarities, and the typical sweep | 16 | 0 | 1.10% (ff_hot, 38 dB, 12 mVpp) |
-| decode_swipe, speed 100 to 80 to 100% within the record, every corner | 6 | 0 | 0.48% (ss_cold) |
-| two cards after one calibration, tt | 1 | 0 | 0.25% |
-| stretch: 3 mVpp, 38 dB, 2 and 20 kb/s, tt | 2 | 0 | |
+| decode_long at tt, ss_cold and ff_hot, both ranges and range ends, 2 and 20 kb/s | 24 | 0 | 1.12% (ff_hot, 38 dB, 12 mVpp, 20 kb/s) |
+| decode_long, 10 fixed-seed mismatch samples a range, 20 kb/s, low end of each range, tt | 20 | 0 | 1.33% (sample 10, 38 dB) |
+| decode_short at every corner, both polarities, and the typical sweep | 16 | 0 | 1.16% (ff_hot, 38 dB, 12 mVpp) |
+| decode_swipe, speed 100 to 80 to 100% within the record, every corner | 6 | 0 | 0.49% (ff_hot, 28 dB) |
+| two cards after one calibration, tt | 1 | 0 | 0.14% |
 
-The review's 2 kb/s losses at ff_hot (16 bit errors) and the 8% interval error at ff_hot are gone. In the same run the preamplifier loop keeps a phase margin of 84.6 to 89.1 degrees over both ranges and the three corners, and the channel's sleep current is 0.092 uA at ff_hot (schematic benches).
+The stretch rows at 3 mVpp (38 dB, 2 and 20 kb/s, tt) are among the 24 decode_long runs, with 0 bit errors. The review's 2 kb/s losses at ff_hot (16 bit errors) and the 8% interval error at ff_hot are gone. In the same run the preamplifier loop keeps a phase margin of 84.6 to 89.1 degrees over both ranges and the three corners, and the channel's sleep current is 0.093 uA at ff_hot (schematic benches).
+
+The crossings of the ranges (Crossings, "Last run") meet every tracker row except tracker_delay at ff_hot_high_rc, 2.06 us for the 0.48 V trough.
 
 ## Two holds instead of one
 
@@ -127,6 +128,7 @@ The architecture ("Arming and tracking") shares one hold capacitor and presets i
 | margin reference | the margin follows the beta-multiplier ibias (4.4 mV at ss_cold to 5.9 mV at ff_hot). A vref/R output of the bias block for the tracker would hold it over the corners |
 | vref load | the floor replica takes about 0.6 uA from vref while awake |
 | mismatch headroom | the worst of 20 samples is 2.03 us against the 2 us delay limit (tracker_delay_mismatch, open), set by the crest loop's error of -4.3 mV in sample 2; it stayed at -4.2 to -4.3 mV with crest OTA loads of W=8 L=9, W=6 L=12 and W=12 L=9, and a margin 12% smaller (l = 15) gave 2.09 us |
+| trough follower at high R and C | the 0.48 V trough is marked 2.06 us late at ff_hot_high_rc; the follower and twin at W=0.84 gave 1.70 us but a droop of 0.19 mV/us at ff_hot against 0.2 |
 | simulator step | marks move by more than 0.1 us above a 0.25 us maximum step, so the channel decks at 20 kb/s take 0.25 us (channel design notes, "Maximum step of the decoding decks") |
 
 ## Failures met
