@@ -95,6 +95,7 @@ The project's own rows, each from a finding of the design review:
 | tracker marks: one per extremum, after it, in its own arming state | 1 | 1 | 1, and in all 20 samples | met |
 | tracker mark delay after the extremum, 150 and 480 mV at 20 kb/s | 2 us | 1.54 us | 1.72 us at ff_hot | met |
 | tracker mark delay, 20 mismatch samples | 2 us | | 2.03 us in sample 2 | open |
+| tracker marks and mark delay at ss_cold moved to 80 C (the crossing ss_hot) | 1, 2 us | | 1, 1.73 us | met |
 | tracker crest/trough asymmetry, corners and 20 mismatch samples | +/-1 us | 0.05 us | -0.64 to 0.39 us | met |
 | tracker preset, droop, step shift, current | 2.3 us, 0.2 mV/us, 0.1 us, 15 uA at tt | 0.48 us, 0.008, 0.021, 13.0 uA | 0.69 us, 0.092, 0.026 | met |
 

@@ -60,4 +60,7 @@ rows, both from headroom at 1.62 V with slow transistors:
 | ss_cold_low_rc | tracker_marks 0: the 2 kb/s trough marked 60 us before its extremum | the mark comparator's lvt loads (W=4 L=12) needed 0.98 V of vsg, so its input pair sat 0.03 V from triode and the comparator switched with its inputs 13.7 mV the wrong way | loads W=8 L=6, second stage W=4 L=3 |
 | ss_hot | tracker_delay 2.08 us, the 0.48 V crest | the crest OTA's lvt loads (W=4 L=12) at in = 1.38 V, the same headroom | loads W=8 L=9 |
 
-The tracker design notes list the sizes tried between them.
+The tracker design notes list the sizes tried between them. The ss_hot case is kept in CI as the
+rows tracker_marks_ss_hot and tracker_delay_ss_hot of the channel configuration (ss_cold moved to
+80 C, which is the same corner). ss_cold_low_rc has slow transistors with low passives, which no
+sign-off corner reaches by temperature or supply, so it stays in `make crossings` alone.
