@@ -181,5 +181,5 @@ review, so C1 here is not the C1 of the table above.
        20 kb/s records take a 0.25 us maximum step, checked against a quarter of it.
      - The README's record of the points per clock period, the longest run's CPU time and the
        whole run's wall time: a fresh-clone `bash .ci/run` of the extracted core and the
-       mismatch rows took 28 min 33 s and 205 CPU minutes on 8 cores.
+       mismatch rows took 26 min 40 s and 192 CPU minutes on 8 cores.
 

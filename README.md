@@ -47,8 +47,8 @@ cells and units of head_mvpp by benches/stimulus.py (benches/stimuli/, generated
 
 ## Results
 
-All figures are from one fresh-clone `bash .ci/run` of the commit that sized the tracker's mark
-comparator and crest OTA loads: `signoff run signoff/core.toml` (the drawn core alone) and then
+All figures are from one fresh-clone `bash .ci/run` of the commit that added the tracker rows at
+the crossing ss_hot: `signoff run signoff/core.toml` (the drawn core alone) and then
 `signoff run signoff/channel.toml` at tt, ss_cold and ff_hot, with mismatch rows over fixed-seed
 samples at tt. Every channel bench that holds the core (preamp and idac) simulates its extracted
 layout; the comparator, tracker, bias and kit cells are simulated from their schematics, and so
@@ -152,10 +152,10 @@ Measured on this machine (8 cores), as a benchmark rather than a timed test:
 
 | what | figure | run |
 |---|---|---|
-| wall time of the whole CI run | 28 min 33 s (205 CPU minutes) | `bash .ci/run` in a fresh clone with an empty HOME |
-| CPU time of the longest transient, decode_two (two cards, tt, 38 dB, 7 mVpp, 20 kb/s, 20,988 accepted points) | 167 s | its run deck from that CI run, run again alone with one ngspice thread |
+| wall time of the whole CI run | 26 min 40 s (192 CPU minutes) | `bash .ci/run` in a fresh clone with an empty HOME |
+| CPU time of the longest transient, decode_two (two cards, tt, 38 dB, 7 mVpp, 20 kb/s, 20,988 accepted points) | 167 s | its run deck from the CI run before (same circuits and deck), run again alone with one ngspice thread |
 | CPU time of a 2 kb/s record, decode_long (tt, 28 dB, 21 mVpp, 11.3 ms, 12,879 accepted points) | 153 s | the same way |
-| time points a clock period beyond the maximum step's own grid, 2 kb/s (1 us step) | 0.6 (12% of the points) | accepted points of decode_long tt, 38 dB, 4 mVpp in that CI run |
+| time points a clock period beyond the maximum step's own grid, 2 kb/s (1 us step) | 0.6 (12% of the points) | accepted points of decode_long tt, 38 dB, 4 mVpp in the CI run before |
 | the same, 20 kb/s (0.25 us step) | 6.4 (29% of the points) | the same record at 20 kb/s |
 
 The last two rows count every accepted point that the maximum step's grid does not account for,
