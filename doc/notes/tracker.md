@@ -78,7 +78,7 @@ From the gm/ID tables (model, sizing/tracker.py) at ss_cold:
 
 ## Results
 
-All from the fresh-clone `bash .ci/run` recorded in the README, which took the sizes below. Tracker bench, schematic (`signoff sim signoff/channel.toml tracker --samples 20` gives the same figures):
+All from the fresh-clone `bash .ci/run` recorded in the README, on the present sizes. Tracker bench, schematic (`signoff sim signoff/channel.toml tracker --samples 20` gives the same figures):
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
