@@ -73,10 +73,18 @@ def main():
         print(f"  in {level:.2f} V: hold {hold:.2f} V, follower gate at full current "
               f"{hold + twin_vgs:.2f} V (no body bias in the table; about 0.1 V more in the circuit)")
     print("  the first line is the parked level (floor), where the crest buffer's replica puts it")
-    load_vsg = vgs_at("pfet_01v8_lvt", "ss_cold", 12.0, TAIL_UA * IBIAS_UA["ss_cold"] / 2 / 4)
+    # crest OTA: lvt loads W=8 L=9 and nfet_01v8 pair W=4 L=8, half the tail each
+    load_vsg = vgs_at("pfet_01v8_lvt", "ss_cold", 9.0, TAIL_UA * IBIAS_UA["ss_cold"] / 2 / 8)
     pair_vgs = vgs_at("nfet_01v8", "ss_cold", 8.0, TAIL_UA * IBIAS_UA["ss_cold"] / 2 / 4)
     print(f"  ota load drain {CORNERS['ss_cold'] - load_vsg:.2f} V; the pair stays saturated up to "
           f"in = {CORNERS['ss_cold'] - load_vsg + pair_vgs:.2f} V (no body bias)")
+    # mark comparator: lvt loads W=8 L=6 and nfet_01v8 pair W=16 L=4, half of its 2 uA tail each
+    mark_vsg = vgs_at("pfet_01v8_lvt", "ss_cold", 6.0, TAIL_UA * IBIAS_UA["ss_cold"] / 2 / 8)
+    mark_vgs = vgs_at("nfet_01v8", "ss_cold", 4.0, TAIL_UA * IBIAS_UA["ss_cold"] / 2 / 16)
+    print(f"  mark comparator load drain {CORNERS['ss_cold'] - mark_vsg:.2f} V; its pair stays "
+          f"saturated up to inputs of {CORNERS['ss_cold'] - mark_vsg + mark_vgs:.2f} V (no body bias)")
+    print("  the tables hold tt, ss_cold and ff_hot only, with nominal passives: the crossings with "
+          "low passives (more bias current) and ss at 80 C are judged by make crossings, not here")
 
     # trough domain: hold = in + vsg of the lvt shifter + m, gate = hold - vsg of the twin
     print("trough headroom")

@@ -70,11 +70,14 @@ From the gm/ID tables (model, sizing/tracker.py) at ss_cold:
 | crest_hold, parked (in at vref) | 0.24 V |
 | crest_hold at in = 1.38 V | 0.72 V |
 | crest follower gate at full current, in = 1.38 V | 1.38 V, about 1.48 V with body bias, against 1.62 V |
-| crest OTA load drain | 0.70 V, so the pair stays saturated up to in = 1.38 V |
+| crest OTA load drain (W=8 L=9) | 0.81 V, so the pair stays saturated up to in = 1.49 V without body bias |
+| mark comparator load drain (W=8 L=6) | 0.84 V, so its pair stays saturated up to inputs of 1.44 V without body bias |
 | trough shift | 0.52 V |
 | trough_hold at in = 0.42 V | 0.94 V |
 | trough_hold, parked (ceiling) | 1.42 V, 0.20 V below vdd |
 | trough follower gate at 0.1 uA, in = 0.42 V | 0.24 V, about 0.34 V with body bias |
+
+The tables hold tt, ss_cold and ff_hot with nominal passives only. With the earlier loads (W=4 L=12) the table gave 0.70 V for the crest OTA's load drain, while the circuit at ss_cold_low_rc, whose low resistors raise the bias current, put the mark comparator's load vsg at 0.98 V; the crossings, not this table, judge those corners.
 
 ## Results
 
