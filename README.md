@@ -153,6 +153,7 @@ Measured on this machine (8 cores), as a benchmark rather than a timed test:
 | what | figure | run |
 |---|---|---|
 | wall time of the whole CI run | 26 min 40 s (192 CPU minutes) | `bash .ci/run` in a fresh clone with an empty HOME |
+| the same, one commit later (only the step bench's measure names changed; every figure the same) | 33 min 57 s (250 CPU minutes) | the same; each run was slower, the 2 kb/s long record at tt 366 s against 219 s, so the machine's speed varied between the two |
 | CPU time of the longest transient, decode_two (two cards, tt, 38 dB, 7 mVpp, 20 kb/s, 20,988 accepted points) | 167 s | its run deck from the CI run before (same circuits and deck), run again alone with one ngspice thread |
 | CPU time of a 2 kb/s record, decode_long (tt, 28 dB, 21 mVpp, 11.3 ms, 12,879 accepted points) | 153 s | the same way |
 | time points a clock period beyond the maximum step's own grid, 2 kb/s (1 us step) | 0.6 (12% of the points) | accepted points of decode_long tt, 38 dB, 4 mVpp in the CI run before |
