@@ -42,7 +42,12 @@ xbrdy l_ready vss vss vdd vdd ready_i sky130_fd_sc_hd__buf_2
 xbias vdd vss vref sleep_buf ibias_pre ibias_cmp ibias_trk iref_dac iref_cmp bias
 xcore vdd vss vref inp out gain_buf gain_buf_n sign mag4 mag3 mag2 mag1 mag0 half ibias_pre iref_dac sleep_buf core
 xcmp vdd vss out vref cal disarm ibias_cmp iref_cmp sleep_buf cmp arm_crest arm_trough comparator
-xtrk vdd vss out vref arm_crest arm_trough ibias_trk sleep_buf crest_i trough_i tracker
+xtrk vdd vss track_in vref arm_crest arm_trough ibias_trk sleep_buf crest_i trough_i tracker
+
+* the tracker sees out through a pole near 50 kHz. Without it the preamplifier's noise up to its
+* 180 kHz closed-loop pole let noise dips fire marks early on the slow edges of 2 kb/s pulses
+xrflt out track_in vss sky130_fd_pr__res_high_po w=0.35 l=540 $ about 500 kohm
+xcflt track_in vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56 $ about 6.4 pF
 
 * head termination: near 10 kohm damps the head's inductance against the pin
 * capacitance, which would otherwise ring near 10 MHz with a Q of several hundred
@@ -68,6 +73,7 @@ xbready ready_i vss vss vdd vdd ready sky130_fd_sc_hd__buf_2
 * core's own wiring, inp included, comes from its extraction
 xcwout out vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcwout2 out vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcwtrack track_in vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcwhead head vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcwvref vref vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcwpre ibias_pre vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
