@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/channel.toml
 
-.PHONY: all setup logic stimuli tables test signoff decode crossings clean
+.PHONY: all setup logic stimuli tables test signoff decode crossings flow clean
 
 all: logic
 
@@ -43,6 +43,10 @@ decode: setup logic
 # each block's shortest bench at the crossings of the ranges, outside CI; the Crossings document keeps the table
 crossings: logic layout
 	signoff sim benches/crossings.toml comparator tracker preamp_loop idac_span bias_loop startup supply -j 4 --out build/crossings
+
+# the calibration logic through the stock OpenROAD flow, with its timing and routing figures
+flow:
+	$(PYTHON) logic/flow.py --work build/flow
 
 clean:
 	rm -rf build
