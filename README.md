@@ -72,7 +72,7 @@ rows still open stand in signoff/pending.
 | bias settling, ramps of 1 us and 1 ms, wake-up | 50 us | 0.65 us | 0.70 us | met |
 | input noise, 38 dB (stretch, .noise estimate) | 20 uVrms | 11.6 uVrms | | met |
 | bit errors at 3 mVpp, 2 and 20 kb/s (stretch) | 0 | 0 | | met |
-| model rows, logic bench, reset test and flow | | | | not built, pending |
+| model rows, logic bench and reset test | | | | not built, pending |
 
 The project's own rows, each from a finding of the design review:
 
@@ -104,6 +104,12 @@ KLayout deck and Magic's rules, LVS of 257 devices and 17 ports, 4,359 fF of ext
 39,973 um², DAC span 13.16 to 13.81 mV on the extracted core, and the planted fault (a dummy joined
 into the input pair) caught by LVS. The channel's planted fault (the NMOS bank's sign switch on the
 wrong polarity, drawn again into the layout) is caught by the dac_span row.
+
+The calibration logic through the stock OpenROAD flow (sky130hd, the slow and fast Liberty corners
+with a 5% derate), from `signoff sim signoff/channel.toml logic_flow --corner tt` on the commit that
+added it, ahead of a CI run: 3993.83 ns of setup slack and 0.208 ns of hold slack at the worse
+corner, no routing, antenna, slew or capacitance violations and no unrouted net, 208 cells on a die
+of 61.9 by 61.9 um (extracted layout). The Logic flow design notes hold the figures of each corner.
 
 ![core layout](doc/plots/core_layout.png)
 
@@ -141,6 +147,7 @@ signoff on the image; Python packages from PyPI):
 | `make decode` | decodes the 00000001101000001 record at typical, 38 dB range, 7 mVpp, 20 kb/s, and prints bit_errors and interval_error_pct |
 | `bash .ci/run` | the test command: installs the Python packages, builds the logic and the core's layout, runs pytest, then `signoff run signoff/core.toml` and `signoff run signoff/channel.toml`, each whole |
 | `make layout` | draws the core (preamp and idac) into build/layout/core.gds |
+| `make flow` | runs sar_cal through the stock OpenROAD flow into build/flow and prints its slack and violations |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI |
 
 `make tables` rewrites the gm/ID tables in sizing/tables from the kit's models, and `make stimuli`
