@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/channel.toml
 
-.PHONY: all setup logic stimuli tables test signoff decode crossings clean
+.PHONY: all setup logic logic-bench stimuli tables test signoff decode crossings clean
 
 all: logic
 
@@ -15,6 +15,10 @@ logic: build/logic/sar_cal.vvp
 build/logic/sar_cal.vvp: logic/sar_cal.sv
 	mkdir -p build/logic
 	iverilog -g2012 -o $@ $<
+
+# the logic's self-checking bench and reset test, as signoff runs them
+logic-bench:
+	$(PYTHON) logic/bench.py build/logic_bench
 
 # generated files, committed with their generators
 stimuli:
