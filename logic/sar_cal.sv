@@ -155,7 +155,24 @@ module sar_cal #(
     end
   end
 
+  // hold ready low from a sleep or range pin change until it has passed the synchroniser, by
+  // which time the search has dropped ready_reg; a pulse shorter than the synchroniser's delay
+  // would otherwise let ready return for a clock or two before the new calibration
+  logic slept, range_moved;
+  wire sleep_quiet = !sleep && sleep_sync == 2'b00;
+  wire range_quiet = gain_sel == range_cal && gain_sync == {2{range_cal}};
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      slept       <= 1'b0;
+      range_moved <= 1'b0;
+    end else begin
+      slept       <= !sleep_quiet;
+      range_moved <= !range_quiet;
+    end
+  end
+
   // ready drops at once on sleep or a range change, ahead of the clock
-  assign ready = ready_reg && !sleep && (gain_sel == range_cal);
+  assign ready = ready_reg && !sleep && !slept && (gain_sel == range_cal) && !range_moved;
 
 endmodule
