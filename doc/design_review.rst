@@ -50,7 +50,7 @@ CI but is not met at every corner yet; signoff/pending gives its best figure.
      - minor
      - rst_n input; sar_cal is reset while it is low and calibrates when it rises with sleep low.
      - Rows ready_after_reset and ready_after_wake (startup_ready, supply ramps of 1 us and 1 ms,
-       logic attached through d_cosim); the logic's own test checks known outputs in reset.
+       logic attached through d_cosim); row logic_reset (no unknown output in reset).
    * - R7
      - The shared hold capacitor cannot move from a trough level to a crest level.
      - blocks every decode row
@@ -75,7 +75,7 @@ CI but is not met at every corner yet; signoff/pending gives its best figure.
      - sar_cal raises disarm after 250 clock periods (1 ms) without a change of the arming state,
        which clears the latch to idle; the longest interval of a record is 0.6 ms at 2 kb/s with
        20% slow swipe.
-     - Row two_cards (decode_two); the logic's own test checks disarm timing.
+     - Row two_cards (decode_two); row logic_bench checks the disarm timing.
    * - C2
      - An NMOS level shift in front of the trough follower clips below about 0.51 V at ss_cold.
      - blocks large troughs at ss_cold
@@ -94,7 +94,7 @@ CI but is not met at every corner yet; signoff/pending gives its best figure.
      - ready rises one settling step (16 us) after cal falls, and falls without waiting for the
        clock when sleep rises or gain_sel changes; crest and trough pass to the pins through AND
        gates with ready.
-     - The logic's own test (tests/sar_cal_tb.sv through pytest); rows ready_after_reset and
+     - Row logic_bench (ready against cal, sleep and range changes); rows ready_after_reset and
        ready_after_wake.
 
 Review of the first cut
