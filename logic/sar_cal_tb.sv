@@ -12,7 +12,8 @@ module sar_cal_tb;
   localparam realtime READY_LIMIT_NS = 200000;
   localparam realtime BIAS_START_NS = 50000;
 
-  // channel model
+  // channel model; a 500 mV step settles to 3 mV in 8 us, and the output, taken from vref,
+  // swings 480 mV each way at 1.62 V and rests at its low end while asleep
   localparam real TAU_NS = 1564.5;
   localparam real SWING_MV = 480.0;
   localparam real ASLEEP_MV = -480.0;
@@ -250,6 +251,8 @@ module sar_cal_tb;
   int in_span [0:1];
   int beyond_span [0:1];
   int calibrations = 0;
+  real ready_earliest_us = 1.0e9;
+  real ready_latest_us = 0.0;
 
   task automatic check_result();
     int range;
@@ -283,6 +286,8 @@ module sar_cal_tb;
     calibrations++;
     check(READY_ONE_STEP_AFTER_CAL, cal_falls == 1 && clocks - cal_fall_clock == STEP_CLOCKS,
           $sformatf("ready %0d clocks after cal fell (%0d falls since the wake event)", clocks - cal_fall_clock, cal_falls));
+    if (($realtime - 10 - wake_at) / 1000.0 < ready_earliest_us) ready_earliest_us = ($realtime - 10 - wake_at) / 1000.0;
+    if (($realtime - 10 - wake_at) / 1000.0 > ready_latest_us) ready_latest_us = ($realtime - 10 - wake_at) / 1000.0;
     check(READY_WITHIN_200US, $realtime - 10 - wake_at <= READY_LIMIT_NS,
           $sformatf("ready %0.1f us after the wake event", ($realtime - 10 - wake_at) / 1000.0));
     check(CAL_STARTS, cal_high_from >= 0 && cal_high_from - wake_clock <= START_CLOCKS && cal_falls == 1,
@@ -645,7 +650,8 @@ module sar_cal_tb;
     for (int range = 1; range >= 0; range--)
       $display("gain_sel %0d: %0d calibrations in the span, worst residual %0.3f LSB, worst trimmed output offset %0.1f mV; %0d beyond it",
                range, in_span[range], worst_residual_lsb[range], worst_trimmed_mv[range], beyond_span[range]);
-    $display("calibrations: %0d, clocks: %0d", calibrations, clocks);
+    $display("calibrations: %0d, ready %0.1f to %0.1f us after the wake event, clocks: %0d",
+             calibrations, ready_earliest_us, ready_latest_us, clocks);
     for (int i = 0; i < CHECKS; i++)
       $display("check %s: %0d runs, %0d failed", check_name(i), runs[i], fails[i]);
     $display("failures = %0d", failures);
