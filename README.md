@@ -72,7 +72,7 @@ rows still open stand in signoff/pending.
 | bias settling, ramps of 1 us and 1 ms, wake-up | 50 us | 0.65 us | 0.70 us | met |
 | input noise, 38 dB (stretch, .noise estimate) | 20 uVrms | 11.6 uVrms | | met |
 | bit errors at 3 mVpp, 2 and 20 kb/s (stretch) | 0 | 0 | | met |
-| model rows, logic bench, reset test and flow | | | | not built, pending |
+| model rows and the logic's flow | | | | not built, pending |
 
 The project's own rows, each from a finding of the design review:
 
@@ -104,6 +104,14 @@ KLayout deck and Magic's rules, LVS of 257 devices and 17 ports, 4,359 fF of ext
 39,973 um², DAC span 13.16 to 13.81 mV on the extracted core, and the planted fault (a dummy joined
 into the input pair) caught by LVS. The channel's planted fault (the NMOS bank's sign switch on the
 wrong polarity, drawn again into the layout) is caught by the dac_span row.
+
+The calibration logic's bench and reset test were not part of that CI run. They were run alone,
+RTL in Icarus against a behavioural model of the channel, with `signoff sim signoff/channel.toml
+logic_bench --corner tt -j 1` (`make logic-bench` runs the same command script): 0 failures in
+253,521 check runs over 1,014 calibrations (row logic_bench), and 0 unknown output bits in 706,560
+(row logic_reset). The planted logic fault (ready raised before cal falls), applied to a copy of
+the project and run there with logic/bench.py, gave 6,307 failures.
+The calibration logic design notes hold the checks, the model and a bug that the bench found.
 
 ![core layout](doc/plots/core_layout.png)
 
@@ -142,6 +150,7 @@ signoff on the image; Python packages from PyPI):
 | `bash .ci/run` | the test command: installs the Python packages, builds the logic and the core's layout, runs pytest, then `signoff run signoff/core.toml` and `signoff run signoff/channel.toml`, each whole |
 | `make layout` | draws the core (preamp and idac) into build/layout/core.gds |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI |
+| `make logic-bench` | runs the calibration logic's self-checking bench and reset test into build/logic_bench, and prints failures and unknown_outputs |
 
 `make tables` rewrites the gm/ID tables in sizing/tables from the kit's models, and `make stimuli`
 rewrites the head records.
