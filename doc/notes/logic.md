@@ -61,7 +61,7 @@ The stimulus runs these cases in turn: 249 offsets a range across the span, with
 
 The reset test holds rst_n low from 1 ns (unknown before, as the supply rises) for eight clock periods and runs 60 more after it rises. One instance of sar_cal for each of the 1,024 combinations of sleep, gain_sel, cmp, arm_crest and arm_trough at 0, 1, x and z has its ten output bits counted as unknown before the first clock edge, at every clock in reset and at every clock after. The clock is unknown until 1 us. An input that was x or z takes a fixed-seed level a quarter period before rst_n rises, since a kit cell's output is a level once the supply is up.
 
-Both benches ran with the comparator sampled every 25 ns in place of 100 ns, with the same results.
+The logic bench was also run once with the comparator sampled every 25 ns in place of 100 ns (a copy of the bench under build/), with the same figures.
 
 ## Results
 
