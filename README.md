@@ -72,7 +72,7 @@ rows still open stand in signoff/pending.
 | bias settling, ramps of 1 us and 1 ms, wake-up | 50 us | 0.65 us | 0.70 us | met |
 | input noise, 38 dB (stretch, .noise estimate) | 20 uVrms | 11.6 uVrms | | met |
 | bit errors at 3 mVpp, 2 and 20 kb/s (stretch) | 0 | 0 | | met |
-| model rows, logic bench and reset test | | | | not built, pending |
+| model rows | | | | pending |
 
 The project's own rows, each from a finding of the design review:
 
@@ -110,6 +110,14 @@ with a 5% derate), from `signoff sim signoff/channel.toml logic_flow --corner tt
 added it, ahead of a CI run: 3993.83 ns of setup slack and 0.208 ns of hold slack at the worse
 corner, no routing, antenna, slew or capacitance violations and no unrouted net, 208 cells on a die
 of 61.9 by 61.9 um (extracted layout). The Logic flow design notes hold the figures of each corner.
+
+The calibration logic's bench and reset test were not part of that CI run. They were run alone,
+RTL in Icarus against a behavioural model of the channel, with `signoff sim signoff/channel.toml
+logic_bench --corner tt -j 1` (`make logic-bench` runs the same command script): 0 failures in
+253,521 check runs over 1,014 calibrations (row logic_bench), and 0 unknown output bits in 706,560
+(row logic_reset). The planted logic fault (ready raised before cal falls), applied to a copy of
+the project and run there with logic/bench.py, gave 6,307 failures.
+The calibration logic design notes hold the checks, the model and a bug that the bench found.
 
 ![core layout](doc/plots/core_layout.png)
 
@@ -149,6 +157,7 @@ signoff on the image; Python packages from PyPI):
 | `make layout` | draws the core (preamp and idac) into build/layout/core.gds |
 | `make flow` | runs sar_cal through the stock OpenROAD flow into build/flow and prints its slack and violations |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI |
+| `make logic-bench` | runs the calibration logic's self-checking bench and reset test into build/logic_bench, and prints failures and unknown_outputs |
 
 `make tables` rewrites the gm/ID tables in sizing/tables from the kit's models, and `make stimuli`
 rewrites the head records.
