@@ -42,4 +42,5 @@ xdut vddt 0 in vref arm_c arm_t ibias_trk sleep crest trough tracker
 xlc crest 0 0 vdd vdd ncrest sky130_fd_sc_hd__buf_2
 xlt trough 0 0 vdd vdd ntrough sky130_fd_sc_hd__buf_2
 
-.option num_threads=1 method=gear chgtol=1e-16
+* KLU solves the matrix about a tenth faster than the default sparse solver, with the same marks
+.option num_threads=1 method=gear chgtol=1e-16 klu

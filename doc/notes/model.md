@@ -1,0 +1,66 @@
+# Channel model
+
+The model in model/ follows the signal from the head to the marks, one function a block:
+
+| block | function | parameters | from |
+|---|---|---|---|
+| head | first-order low-pass of the head's R-L into the termination and the closed input switch | head_gain, head_pole_hz | AC of the preamplifier rig, inp over the head EMF |
+| noise | seeded sequence at the head EMF whose density follows the .noise analysis | noise_frequency_hz, noise_density_v | .noise of the same rig, input-referred to the EMF |
+| preamp | closed-loop gain and first-order pole of the range in use, plus the offset after trim | preamp_gain, preamp_pole_hz | AC, out over inp |
+| trim | the logic's search on the DAC's measured step, against the search comparator's trip point | offset_untrimmed_mv, dac_step_mv, cmp_offset_mv | operating points of the rig at code 0 and at full scale of each sign; the comparator bench |
+| filter | the channel's RC between out and the tracker | filter_pole_hz | AC, tracker input over out |
+| arming | three-state latch at vref plus and minus the two thresholds | arm_crest_mv, arm_trough_mv | the comparator bench |
+| tracker | each side sees its input through its own pole, holds the extremum within its arming state with a droop back toward the signal, and marks a lag after the input falls a margin past the hold | crest/trough margin_mv, lag_us, pole_hz, droop_mv_per_us | the tracker bench's rig with a seeded noise at in |
+| decoder | F2F decoding against the last bit's length, as a card reader follows the swipe speed | | benches/f2f.py |
+
+The preamplifier rig (model/decks/preamp.sp) holds the extracted core, the bias block, the head
+with its termination and switch, the comparator's input load and the tracker filter. The tracker
+deck (model/decks/tracker.sp) is the tracker bench's rig driven by its 20 kb/s and 2 kb/s pulses
+with a gaussian noise added to in, of the rms that the .noise analysis gives at the tracker input.
+The margin, lag and pole of each side are fitted so that the model's marks fall on the
+transistor marks of that run. Every run of model_bits and model_agree repeats these simulations
+at its own corner through the netlists that signoff gives it, and writes the set to
+parameters.json in its run folder.
+
+## Records
+
+model_bits runs 500 records of 24 leading zeros, 200 random bits and 24 trailing zeros, so
+100,000 random bits a range. Each record has a fastest bit rate drawn on a log scale between 2.5
+and 20 kb/s and a speed profile (slowing, speeding, a dip or a bump) that takes the speed down to
+80% of it, so every bit lies between 2 and 20 kb/s. The EMF scales with the speed and its pulse
+width with the inverse. The amplitude at the slowest stretch is the lowest head of the range for
+a fifth of the records, the highest that keeps the fastest stretch inside the range for another
+fifth, and uniform between them for the rest. Noise is on, one seed a record.
+
+model_agree runs the long record (00000001101000001) at 20 kb/s and 4 mVpp in the 38 dB range
+through the model without noise, and through the transistor channel with its calibration logic,
+and compares the intervals between successive marks.
+
+## Limits of the model
+
+- The noise is a .noise estimate. ngspice's devices make no noise in a transient, so the noise of
+  the switched and clocked parts (the logic, the buffers, the comparator's latch) is not in it.
+  The resistor of the tracker filter adds about 25 uVrms and is left out.
+- The model runs at the corner without mismatch samples, so its offset after trim is the
+  nominal one (a few mV). The trimmed offset over mismatch is judged on transistors by the
+  calibrate rows.
+- The tracker's pole, margin and lag are fitted to ten marks of one seeded noise run. They are
+  an equivalent circuit of the marking path, not its devices, and can trade against each other:
+  two fits with different noise seeds gave crest poles of 3.5 MHz and 160 kHz with margins of 4.6
+  and 3.7 mV.
+- The arming time-out of the logic (1 ms without an arming change) is not modelled; the records
+  have no gap that long.
+
+## Noise fired early marks on slow pulses
+
+The first model runs, with a tracker that saw the preamplifier output directly, gave 71 bit
+errors in 3 of 500 records at typical in the 38 dB range, every one at a fastest rate below 6 kb/s.
+The marks came about 21% of a cell early, a few microseconds after arming, where a slow pulse
+rises by about 1.4 mV a microsecond. The preamplifier's closed loop reaches 176 kHz in the 38 dB
+range, so its output carries 1.44 mVrms of noise (.noise, 10 Hz to 1 MHz), most of it above the
+signal's band, against mark margins of 3 to 5 mV. Fix: the channel feeds the tracker through a
+500 kohm and 6.4 pF RC (res_high_po and MIM, a pole near 46 kHz at typical), which leaves about
+0.9 mVrms at the tracker and delays both marks alike by about 3 us. The comparator still sees the
+preamplifier output, so arming and the calibration search are unchanged. With the filter the
+model gave 0 errors in both ranges at typical, and the transistor records at 20 kb/s kept 0 bit
+errors with interval errors of 0.41 to 0.65%.
