@@ -183,3 +183,39 @@ review, so C1 here is not the C1 of the table above.
        whole run's wall time: a fresh-clone `bash .ci/run` of the extracted core and the
        mismatch rows took 26 min 40 s and 192 CPU minutes on 8 cores.
 
+
+Findings of the model and the logic bench
+-----------------------------------------
+
+Found by the channel model and the calibration logic's bench once they ran against the
+channel as built, and treated as review findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - M1
+     - With the tracker on the preamplifier output, the model gave 71 bit errors in 3 of 500
+       random records at typical, 38 dB range, all below 6 kb/s: 1.44 mVrms of noise, most of it
+       between the signal band and the 176 kHz closed-loop pole, fired marks a few microseconds
+       after arming on the slow edges of the pulses, about 21% of a cell early.
+     - blocks model_errors
+     - An RC of 500 kohm and 6.4 pF (a pole near 46 kHz) between the preamplifier output and the
+       tracker; the comparator still sees the output, so arming and the search are unchanged.
+     - Rows model_errors (both ranges, every corner) and model_errors_typical_38db with its
+       planted ladder fault; the decode and interval rows on transistors with the filter in place.
+   * - L1
+     - A sleep pulse of one or two clock periods, or one during the release step, or a change of
+       gain_sel undone within two clock periods, let ready come back high for a clock or two
+       before any new calibration, because the search drops ready only once the pin has passed
+       its two-stage synchroniser.
+     - risks reading a card untrimmed
+     - Two registers hold ready low from the first clock edge that sees the pin change until the
+       synchroniser is quiet again; the search and its timing are unchanged.
+     - Row logic_bench (checks ready_only_after_calibration, ready_drops_on_sleep,
+       ready_drops_on_range) and its planted fault (ready raised before cal falls).

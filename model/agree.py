@@ -6,7 +6,6 @@ range. The transistor run is the channel deck with the calibration logic, and th
 model runs without noise, as the transient does. Prints the worst difference of
 crest-to-trough intervals as a share of the bit cell.
 """
-import re
 import sys
 from pathlib import Path
 

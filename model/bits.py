@@ -7,7 +7,6 @@ estimate of the preamplifier with the head in front; ngspice's devices make no
 noise in a transient, so the noise figure is an estimate.
 """
 import csv
-import os
 import sys
 from pathlib import Path
 

@@ -175,7 +175,7 @@ def preamp_parameters(folder):
     head_gain, head_pole = first_order_pole(frequency, head)
     preamp_gain, preamp_pole = first_order_pole(frequency, out / head)
     track = table["track_re"] + 1j * table["track_im"]
-    filter_gain, filter_pole = first_order_pole(frequency, track / out)
+    _, filter_pole = first_order_pole(frequency, track / out)
     noise = read_table(folder / "noise.txt", ["inoise_spectrum"])
     return {
         "head_gain": head_gain,
@@ -191,7 +191,7 @@ def preamp_parameters(folder):
 
 
 def comparator_parameters(folder):
-    deck = compose(ROOT / "benches/comparator.sp", folder)
+    deck = compose(ROOT / "model/decks/comparator.sp", folder)
     text = run(deck, folder)
     printed = values(text, ["arm_crest_mv", "arm_trough_mv", "cmp_offset_mv"])
     return printed
