@@ -72,6 +72,11 @@ def read_status(path):
     except (KeyError, TypeError):
         raise RowsError(f"{path} has no spec items") from None
     status = {}
+    # stretch rows are printed as notes, "stretch row NAME, met on ...: ..."
+    for note in report["checks"]["spec"].get("notes") or []:
+        found = re.match(r"stretch row (\w+), (\w+)", note)
+        if found:
+            status[found.group(1)] = {"met": "met", "measured": "reported"}.get(found.group(2), "not met")
     for item in items:
         text = "met" if item["status"] == "pass" else "not met"
         if item["status"] != "pass" and item.get("pending"):
@@ -119,6 +124,9 @@ def table(rows, values, status):
         name = row["name"]
         found = values.get(name, [])
         cells = [worst(row, [v for c, s, v in found if c == corner and not s]) for corner in CORNERS]
+        moved = row.get("at", {}).get("temp")
+        if moved is not None:
+            cells = [f"{cell} at {moved} C" if cell else cell for cell in cells]
         sampled = [v for c, s, v in found if s]
         spread = worst(row, sampled)
         if sampled:

@@ -42,6 +42,13 @@ def test_worst_of_unequal_values_in_both_orders():
     assert rows.worst(row, [1.0, 2.0]) == rows.worst(row, [2.0, 1.0]) == "1"
 
 
+def test_stretch_rows_take_their_note(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text('{"checks": {"spec": {"items": [{"name": "a", "status": "fail", "pending": "why"}],'
+                    ' "notes": ["stretch row noise, met on the schematic: 11 uV", "stretch row far, missed: 3"]}}}')
+    assert rows.read_status(path) == {"a": "open, pending", "noise": "met", "far": "not met"}
+
+
 def test_missing_values_fail(tmp_path):
     with pytest.raises(rows.RowsError):
         rows.read_values(tmp_path / "values.csv")

@@ -11,7 +11,7 @@ every range change with a successive-approximation search that drives a bidirect
   emf --300R--5mH--+-- head --+--[sw]-- inp --+-------------------+
                    |          |               | preamp, 38/28 dB  |--- out --+--> comparator --> arm_crest, arm_trough
   vref ------------+-- 10k ---+-- [tie] ------|  Rf, Rg (gain_sel)|          |    (vref +/- 70 mV; cmp at vref in cal)
-                                              +--- fb <-- idac ---+          +--> tracker --> crest, trough --[and ready]--> pins
+                                              +--- fb <-- idac ---+          +--[RC 46 kHz]--> tracker --> crest, trough --[and ready]--> pins
   bias: beta multiplier with start-up, vref/R references; sleep cuts every branch
   sar_cal (SystemVerilog, run through d_cosim): cmp, arm states -> sign, mag[4:0], half, cal, ready, disarm
 ```
@@ -26,8 +26,9 @@ every range change with a successive-approximation search that drives a bidirect
 | comparator | circuits/comparator.spice | three comparators against vref and vref +/- 70 mV, three-state arming latch cleared by cal and disarm |
 | tracker | circuits/tracker.spice | closed-loop peak detectors: an NMOS and a PMOS follower, each driven by an OTA, on a hold capacitor a side that waits at a replica level outside its arming state; mark comparators with a fixed margin |
 | bias | circuits/bias.spice | beta multiplier with start-up and power-down, vref/R currents for the DAC and the thresholds |
-| channel | circuits/channel.spice | the top: head termination and switches, kit standard-cell buffers at the logic interface, wire loads |
-| sar_cal | logic/sar_cal.sv | calibration search, ready, and the arming time-out that returns the latch to idle after 1 ms |
+| channel | circuits/channel.spice | the top: head termination and switches, the RC between the preamplifier and the tracker, kit standard-cell buffers at the logic interface, wire loads |
+| sar_cal | logic/sar_cal.sv | calibration search, ready, and the arming time-out that returns the latch to idle after 1 ms; its bench, reset test (logic/*_tb.sv) and stock-flow script (logic/flow.py, logic/flow/) |
+| model | model/ | the channel as equations, with its parameters from block simulations at each corner (model_bits, model_agree) |
 
 ## Pins
 
@@ -47,77 +48,41 @@ cells and units of head_mvpp by benches/stimulus.py (benches/stimuli/, generated
 
 ## Results
 
-All figures are from one fresh-clone `bash .ci/run` of the commit that added the tracker rows at
-the crossing ss_hot: `signoff run signoff/core.toml` (the drawn core alone) and then
-`signoff run signoff/channel.toml` at tt, ss_cold and ff_hot, with mismatch rows over fixed-seed
-samples at tt. Every channel bench that holds the core (preamp and idac) simulates its extracted
-layout; the comparator, tracker, bias and kit cells are simulated from their schematics, and so
-is preamp_loop, which opens the loop inside the preamplifier. The run ended in SIGNOFF OPEN: the
-rows still open stand in signoff/pending.
+The Datasheet holds every row of the specification and of the project with its
+limit and its worst figure at tt, ss_cold and ff_hot and over the fixed-seed mismatch samples,
+each marked as model, transistors (with the drawn core extracted, or a block bench on
+schematics), RTL or routed layout. Its figures and the summary below come from one fresh-clone
+`bash .ci/run` of the commit that gave the model its own comparator run: `signoff run
+signoff/core.toml` (the drawn core alone) ended in SIGNOFF PASS, and `signoff run
+signoff/channel.toml` in SIGNOFF OPEN, with one row open in signoff/pending. Every channel bench
+that holds the core simulates its extracted layout; the comparator, tracker, bias and kit cells
+are simulated from their schematics, and so is preamp_loop, which opens the loop inside the
+preamplifier.
 
 | row (specification) | limit | tt | worst | status |
 |---|---|---|---|---|
-| bit errors, long record, 20 kb/s, both ranges, both range ends | 0 | 0 | 0 at every corner | met |
-| bit errors, long record, 2 kb/s, 4 mVpp (38 dB) and 12 mVpp (28 dB) | 0 | 0 | 0 at every corner | met |
-| bit errors, short and long records at 7 and 21 mVpp, 2 and 20 kb/s (typical) | 0 | 0 | | met |
-| bit errors, short record, 12 mVpp, 20 kb/s, every corner | 0 | 0 | 0 | met |
-| interval error, 38 dB, 20 kb/s | 5% | 0.17% | 1.12% at ff_hot, 12 mVpp | met |
-| interval error, 28 dB, 20 kb/s | 5% | 0.20% | 0.89% at ff_hot, 36 mVpp | met |
-| offset after calibration, 20 mismatch samples, both ranges | 35 mV | | 20.1 mV | met |
-| offset before calibration, 20 mismatch samples (reported) | | 1.6 to 125.5 mV | | |
+| bit errors, long record, 20 kb/s at both range ends and 2 kb/s at the low end, both ranges | 0 | 0 | 0 at every corner | met |
+| interval error, 20 kb/s, 38 dB / 28 dB | 5% | 0.70% / 0.66% | 0.80% / 0.81% at ff_hot | met |
+| offset after calibration, 20 mismatch samples a range (before: 1.6 to 125.5 mV) | 35 mV | | 20.1 mV | met |
 | crest / trough arming threshold | 55 to 85 mV | 75.9 / 77.1 mV | 73.4 to 77.1 mV | met |
-| active supply current | 100 uA | 44.8 uA | | met |
-| sleep current, ff_hot | 2 uA | | 0.093 uA | met |
-| preamplifier phase margin, both ranges (schematic) | 45 deg | 85.8 deg | 84.6 deg at ff_hot | met |
-| bias settling, ramps of 1 us and 1 ms, wake-up | 50 us | 0.65 us | 0.70 us | met |
+| active supply current / sleep current at ff_hot | 100 uA / 2 uA | 44.8 uA | 0.093 uA | met |
+| bit errors in 100,000 random bits a range, swipe speed changing by 20% (model) | 0 | 0 | 0 at every corner | met |
+| model against transistors, crest-to-trough intervals | 2% of a cell | 0.23% | 0.46% at ff_hot | met |
+| calibration logic bench failures / unknown outputs after reset (RTL) | 0 / 0 | 0 / 0 | | met |
+| logic after the stock flow: setup / hold slack, violations (routed layout) | 0 ns, 0 | 3993.1 / 0.102 ns, 0 | | met |
+| preamplifier phase margin / bias settling | 45 deg / 50 us | 85.8 deg / 0.65 us | 84.6 deg / 0.70 us | met |
 | input noise, 38 dB (stretch, .noise estimate) | 20 uVrms | 11.6 uVrms | | met |
-| bit errors at 3 mVpp, 2 and 20 kb/s (stretch) | 0 | 0 | | met |
-| model rows | | | | pending |
+| tracker mark delay over 20 mismatch samples (project row) | 2 us | | 2.03 us in sample 2 | open |
 
-The project's own rows, each from a finding of the design review:
+The planted faults, each run by the faults check of the same runs: in the core, a dummy joined into
+the input pair (caught by LVS); in the channel, the NMOS bank's sign switch on the wrong polarity,
+drawn again into the layout (caught by dac_span), the upper arming ladder segment drawn 594 um
+long in place of 294 um (the model's comparator run finds the crest threshold at 146 mV and the
+model row model_errors_typical_38db fails, 12,770 bit errors in a run of the patched copy), and
+ready raised before cal falls (caught by logic_bench).
 
-| row | limit | tt | worst | status |
-|---|---|---|---|---|
-| short record opening with a trough, 12 mVpp, 20 kb/s | 0 errors | 0 | 0 | met |
-| two cards after one calibration, the second opening on the polarity that closed the first | 0 errors | 0 | | met |
-| swipe slowing to 80% and back within the record, both ranges, read by a speed-following decoder | 0 errors, 5% | 0, 0.23% | 0, 0.49% at ff_hot | met |
-| calibration code moved by a card swiped during the sign decision | 1 LSB | 0 | 0 | met |
-| offset DAC span, input-referred, both ranges | 12 mV | 13.36 mV | 13.16 mV at ff_hot | met |
-| offset DAC span, 10 mismatch samples a range | 12 mV | | 12.49 mV | met |
-| offset DAC largest step error, corners and 10 mismatch samples a range | 0.5 LSB | 0.013 | 0.38 (mismatch) | met |
-| search code headroom after calibration, 20 mismatch samples a range | 1 LSB | | 27 LSB | met |
-| arming thresholds, 20 mismatch samples | 55 to 85 mV | | 67.7 to 83.4 mV | met |
-| interval error, 10 mismatch samples a range, low end, 20 kb/s | 5% | | 1.33% | met |
-| active current, both ranges, every corner | 100 uA | 44.8 uA | 58.1 uA at ff_hot | met |
-| preamplifier closed-loop peaking, extracted core | 2.3 dB | 0 dB | 0 dB | met |
-| ready after a reset that follows a 1 us or 1 ms supply ramp, and after wake-up | 200 us | 175.3 us | 175.3 us | met |
-| bias vref/R loop phase margin | 45 deg | 77.8 deg | 70.7 deg at ff_hot | met |
-| tracker marks: one per extremum, after it, in its own arming state | 1 | 1 | 1, and in all 20 samples | met |
-| tracker mark delay after the extremum, 150 and 480 mV at 20 kb/s | 2 us | 1.54 us | 1.72 us at ff_hot | met |
-| tracker mark delay, 20 mismatch samples | 2 us | | 2.03 us in sample 2 | open |
-| tracker marks and mark delay at ss_cold moved to 80 C (the crossing ss_hot) | 1, 2 us | | 1, 1.73 us | met |
-| tracker crest/trough asymmetry, corners and 20 mismatch samples | +/-1 us | 0.05 us | -0.64 to 0.39 us | met |
-| tracker preset, droop, step shift, current | 2.3 us, 0.2 mV/us, 0.1 us, 15 uA at tt | 0.48 us, 0.008, 0.021, 13.0 uA | 0.69 us, 0.092, 0.026 | met |
-
-The drawn core, `signoff run signoff/core.toml` in the same CI run: DRC clean with the kit's
-KLayout deck and Magic's rules, LVS of 257 devices and 17 ports, 4,359 fF of extracted wiring,
-39,973 um², DAC span 13.16 to 13.81 mV on the extracted core, and the planted fault (a dummy joined
-into the input pair) caught by LVS. The channel's planted fault (the NMOS bank's sign switch on the
-wrong polarity, drawn again into the layout) is caught by the dac_span row.
-
-The calibration logic through the stock OpenROAD flow (sky130hd, the slow and fast Liberty corners
-with a 5% derate), from `signoff sim signoff/channel.toml logic_flow --corner tt` on the commit that
-added it, ahead of a CI run: 3993.83 ns of setup slack and 0.208 ns of hold slack at the worse
-corner, no routing, antenna, slew or capacitance violations and no unrouted net, 208 cells on a die
-of 61.9 by 61.9 um (extracted layout). The Logic flow design notes hold the figures of each corner.
-
-The calibration logic's bench and reset test were not part of that CI run. They were run alone,
-RTL in Icarus against a behavioural model of the channel, with `signoff sim signoff/channel.toml
-logic_bench --corner tt -j 1` (`make logic-bench` runs the same command script): 0 failures in
-253,521 check runs over 1,014 calibrations (row logic_bench), and 0 unknown output bits in 706,560
-(row logic_reset). The planted logic fault (ready raised before cal falls), applied to a copy of
-the project and run there with logic/bench.py, gave 6,307 failures.
-The calibration logic design notes hold the checks, the model and a bug that the bench found.
+The drawn core: DRC clean with the kit's KLayout deck and Magic's rules, LVS of 257 devices and 17
+ports, 4,359 fF of extracted wiring, 39,973 um².
 
 ![core layout](doc/plots/core_layout.png)
 
@@ -129,14 +94,6 @@ transistors cold at either supply, passives against transistors) run outside CI 
 crossings`; the Crossings document holds its last run. There, every row is met except the
 tracker's mark delay at ff_hot_high_rc, 2.06 us for the 0.48 V trough, which stands in
 signoff/pending under the project key crossing-tracker-delay.
-
-![decoding at typical](doc/plots/decode_long_tt_20k.png)
-
-The long record at tt, 38 dB range, 7 mVpp, 20 kb/s, from the run folder of that CI run
-(decode_long, core extracted), plotted by doc/plots/plot_decode.py: every crest and trough is
-marked about 2.6 us after the head's extremum (the first mark; the head's termination and the
-preamplifier add their own delay to the tracker's), and the intervals agree within 0.14% of a bit
-cell.
 
 ## Sign-off
 
@@ -168,19 +125,21 @@ Measured on this machine (8 cores), as a benchmark rather than a timed test:
 
 | what | figure | run |
 |---|---|---|
-| wall time of the whole CI run | 26 min 40 s (192 CPU minutes) | `bash .ci/run` in a fresh clone with an empty HOME |
-| the same, one commit later (only the step bench's measure names changed; every figure the same) | 33 min 57 s (250 CPU minutes) | the same; each run was slower, the 2 kb/s long record at tt 366 s against 219 s, so the machine's speed varied between the two |
-| CPU time of the longest transient, decode_two (two cards, tt, 38 dB, 7 mVpp, 20 kb/s, 20,988 accepted points) | 167 s | its run deck from the CI run before (same circuits and deck), run again alone with one ngspice thread |
-| CPU time of a 2 kb/s record, decode_long (tt, 28 dB, 21 mVpp, 11.3 ms, 12,879 accepted points) | 153 s | the same way |
-| time points a clock period beyond the maximum step's own grid, 2 kb/s (1 us step) | 0.6 (12% of the points) | accepted points of decode_long tt, 38 dB, 4 mVpp in the CI run before |
-| the same, 20 kb/s (0.25 us step) | 6.4 (29% of the points) | the same record at 20 kb/s |
+| wall time of the whole CI run | 20 min 0 s | `bash .ci/run` in a fresh clone of the commit named under Results, with an empty HOME |
+| summed duration of the channel's 231 sign-off runs in that CI run | 135 min | each run folder's first to last file |
+| the same CI run one commit earlier (the model's comparator run then shared the bench's triangle; every figure the same) | 19 min 18 s | the same |
+| CPU time of a 20 kb/s long record at tt, before and after KLU | 78 s and 64 s | its run deck from an earlier CI run, run alone with one ngspice thread |
 
-The last two rows count every accepted point that the maximum step's grid does not account for,
-so they bound the cost of the clock's edges from above; the rest of such points fall at the
-channel's own events. The clock runs through every record at 250 kHz.
+KLU, in the channel's and the tracker's decks, solves the channel's matrix about a fifth faster
+than ngspice's default solver with the same marks (the record above kept its 22 marks, 0 bit
+errors and its interval error within 0.06% of a cell). The clock runs through every record at
+250 kHz.
 
 ## Documents
 
-In doc/: the Design review table holds the findings of the design review with their fixes and
-covering tests, the Crossings document the last run at the crossings of the ranges, and the design
-notes of each block (notes/) the design failures met there, with cause and fix.
+In doc/: the Datasheet (its row table written by doc/rows.py and its plots by doc/plots/plot_*.py
+from the CI run's folders), the Design review table with the findings of the
+design review and of the model and logic bench, their fixes and covering tests, the Crossings
+document with the last run at the crossings of the ranges, and the design notes of each block
+(notes/) with the design failures met there, their cause and fix. The Channel model design notes
+describe the model and its limits.

@@ -62,5 +62,8 @@ signal's band, against mark margins of 3 to 5 mV. Fix: the channel feeds the tra
 500 kohm and 6.4 pF RC (res_high_po and MIM, a pole near 46 kHz at typical), which leaves about
 0.9 mVrms at the tracker and delays both marks alike by about 3 us. The comparator still sees the
 preamplifier output, so arming and the calibration search are unchanged. With the filter the
-model gave 0 errors in both ranges at typical, and the transistor records at 20 kb/s kept 0 bit
-errors with interval errors of 0.41 to 0.65%.
+model gave 0 errors in both ranges at every corner. On transistors (fresh-clone CI run named in
+the README, core extracted) every record kept 0 bit errors. The worst interval error at the
+corners went from 1.12% to 0.81%, and over the ten mismatch samples of the 38 dB range it rose
+from 1.33% to 2.22% (sample 6), under the specification's 5%. The cause of that rise over
+mismatch has not been analysed.
