@@ -6,7 +6,6 @@ SPEC_FOLDER holds model_bits/CORNER_gain_sel_1.0/preamp/noise.txt and the same f
 gain_sel 0.0 (default build/signoff/channel/spec, output doc/plots/input_noise.png).
 """
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -20,35 +19,11 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "model"))
 import parameters  # noqa: E402
+from runs import core_netlist, run_folder  # noqa: E402
 
 # the two ranges lie almost on one curve, so the second is dashed over the first
 RANGES = ((1, "38 dB (gain_sel 1)", "tab:blue", "-"), (0, "28 dB (gain_sel 0)", "tab:orange", "--"))
 BAND_HZ = (100.0, 50e3)
-
-
-def run_folder(spec, bench, corner, gain_sel):
-    """The one run folder of bench at corner and gain_sel (named 1 or 1.0)."""
-    if not (spec / bench).is_dir():
-        raise parameters.ParameterError(f"{spec / bench} is missing")
-    pattern = re.compile(rf"^{re.escape(corner)}_gain_sel_{gain_sel}(\.0)?$")
-    found = [path for path in sorted((spec / bench).glob("*")) if path.is_dir() and pattern.match(path.name)]
-    if len(found) != 1:
-        raise parameters.ParameterError(
-            f"{spec / bench} holds {len(found)} run folders for {corner}, gain_sel {gain_sel}")
-    return found[0]
-
-
-def core_netlist(folder):
-    """How the run's netlist holds the core, from the cells file that signoff wrote."""
-    path = folder / "cells.spice"
-    if not path.exists():
-        raise parameters.ParameterError(f"{path} is missing")
-    text = path.read_text()
-    if re.search(r"^\* core, extracted", text, re.MULTILINE):
-        return "extracted core"
-    if re.search(r"^\.subckt core\b", text, re.MULTILINE | re.IGNORECASE):
-        return "core from its schematic"
-    raise parameters.ParameterError(f"{path} holds no core")
 
 
 def band_rms(frequency, density, band=BAND_HZ):

@@ -22,6 +22,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "model"))
 import parameters  # noqa: E402
+from runs import core_netlist  # noqa: E402
 
 LIMITS = ROOT / "signoff/channel.limits.toml"
 ROW = "offset_trimmed"
@@ -63,19 +64,6 @@ def read_samples(spec, corner, gain_sel, count):
             raise parameters.ParameterError(f"{log}: {error}") from None
         table[sample - 1] = [printed[name] for name in FIGURES]
     return table, [folders[sample] for sample in sorted(folders)]
-
-
-def core_netlist(folder):
-    """How the run's netlist holds the core, from the cells file that signoff wrote."""
-    path = folder / "cells.spice"
-    if not path.exists():
-        raise parameters.ParameterError(f"{path} is missing")
-    text = path.read_text()
-    if re.search(r"^\* core, extracted", text, re.MULTILINE):
-        return "extracted core"
-    if re.search(r"^\.subckt core\b", text, re.MULTILINE | re.IGNORECASE):
-        return "core from its schematic"
-    raise parameters.ParameterError(f"{path} holds no core")
 
 
 def main():
