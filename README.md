@@ -92,7 +92,7 @@ doc/plots/plot_core_layout.py.
 The crossings of the ranges that the three corners do not reach (slow transistors hot, fast
 transistors cold at either supply, passives against transistors) run outside CI with `make
 crossings`; the Crossings document holds its last run. There, every row is met except the
-tracker's mark delay at ff_hot_high_rc, 2.06 us for the 0.48 V trough, which stands in
+tracker's mark delay at ff_hot_high_rc, 2.09 us for the 0.48 V trough, which stands in
 signoff/pending under the project key crossing-tracker-delay.
 
 ## Sign-off

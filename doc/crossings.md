@@ -21,9 +21,10 @@ The decoding records are not run at the crossings; they run at the three sign-of
 
 ## Last run
 
-`make crossings` on the commit that sized the tracker's mark comparator and crest OTA loads for
-headroom (schematic benches; the core extracted in idac_span, preamp_loop on the schematic as in
-the channel configuration). Figures as the run's own table and values.csv give them; a range is
+`make crossings` on the commit that added the datasheet, whose circuits and benches are those of
+the CI run named in the README: KLU in the channel's and the tracker's decks, the RC ahead of the
+tracker in the channel, and the comparator bench on its own rig file (schematic benches; the core
+extracted in idac_span, preamp_loop on the schematic as in the channel configuration). Figures as the run's own table and values.csv give them; a range is
 over the bench's gain_sel or ramp cases.
 
 | row | unit | limit | ss_hot | ff_cold_low | ff_cold | ss_cold_low_rc | ff_hot_high_rc |
@@ -38,13 +39,13 @@ over the bench's gain_sel or ramp cases.
 | active_current | uA | at most 100 | 43.8 | 43.6 | 46.2 | 45.9 | 43.6 |
 | sleep_current | uA | at most 2 | 0.0024 | 0.0006 | 0.0012 | 0.0005 | 0.124 |
 | tracker_marks | | 1 | 1 | 1 | 1 | 1 | 1 |
-| tracker_delay | us | at most 2 | 1.73 | 1.53 | 1.55 | 1.52 | **2.06** |
+| tracker_delay | us | at most 2 | 1.71 | 1.53 | 1.45 | 1.49 | **2.09** |
 | tracker_preset | us | at most 2.3 | 0.71 | 0.35 | 0.30 | 1.15 | 0.64 |
-| tracker_asymmetry | us | -1 to 1 | -0.06 | -0.07 | 0.20 | 0.03 | 0.25 |
+| tracker_asymmetry | us | -1 to 1 | -0.04 | -0.10 | 0.10 | -0.03 | 0.25 |
 | tracker_droop | mV/us | at most 0.2 | 0.007 | 0.009 | 0.009 | 0.002 | 0.077 |
 
-One row is missed: tracker_delay at ff_hot_high_rc, 2.06 us, the 0.48 V trough (trough_big_delay_us
-of the tracker bench). With high resistors the bias currents are lowest, and with high capacitors
+One row is missed: tracker_delay at ff_hot_high_rc, 2.09 us, the 0.48 V trough (trough_big_delay_us
+of the tracker bench; 2.06 us in the run before, without KLU). With high resistors the bias currents are lowest, and with high capacitors
 the hold is largest, so the trough follower (pfet_01v8_lvt, W=0.42 L=1.5, its well on vdd and its
 source near 0.94 V) lags the steepest trough. A copy with the follower and its twin at W=0.84
 brought it to 1.70 us but raised the trough hold's droop at ff_hot to 0.19 mV/us against 0.2, so it

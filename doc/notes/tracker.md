@@ -118,7 +118,7 @@ The same run, channel with the core extracted (tracker, comparator and bias from
 
 The stretch rows at 3 mVpp (38 dB, 2 and 20 kb/s, tt) are among the 24 decode_long runs, with 0 bit errors. The review's 2 kb/s losses at ff_hot (16 bit errors) and the 8% interval error at ff_hot are gone. In the same run the preamplifier loop keeps a phase margin of 84.6 to 89.1 degrees over both ranges and the three corners, and the channel's sleep current is 0.093 uA at ff_hot (schematic benches).
 
-The crossings of the ranges (Crossings, "Last run") meet every tracker row except tracker_delay at ff_hot_high_rc, 2.06 us for the 0.48 V trough.
+The crossings of the ranges (Crossings, "Last run") meet every tracker row except tracker_delay at ff_hot_high_rc, 2.09 us for the 0.48 V trough (2.06 us before the tracker decks took KLU).
 
 ## Two holds instead of one
 
