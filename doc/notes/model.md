@@ -65,5 +65,8 @@ preamplifier output, so arming and the calibration search are unchanged. With th
 model gave 0 errors in both ranges at every corner. On transistors (fresh-clone CI run named in
 the README, core extracted) every record kept 0 bit errors. The worst interval error at the
 corners went from 1.12% to 0.81%, and over the ten mismatch samples of the 38 dB range it rose
-from 1.33% to 2.22% (sample 6), under the specification's 5%. The cause of that rise over
-mismatch has not been analysed.
+from 1.33% to 2.22% (sample 6), under the specification's 5%. In that sample the troughs are
+marked 0.79 us later than the crests on average (5.47 and 6.26 us after the head's extrema),
+against 0.07 us in the run without mismatch, so the rise is the sample's crest/trough asymmetry.
+The filter broadens the pulse at the tracker's input, which turns the same loop error into a
+longer time; that this accounts for the whole rise was not checked.
