@@ -258,16 +258,18 @@ def pair_marks(model, measured, limit):
     return difference
 
 
-def fit_side(time, signal, segments, marks, droop, sign):
+def fit_side(runs, droop, sign):
     """Margin (mV), lag (us) and bandwidth (Hz) that put the model's marks on the transistor
-    marks, and the largest remaining difference (us). The noise at in makes the bandwidth
-    matter: a wide one lets noise dips fire marks early."""
+    marks of every run (time, in, arming states, marks), and the largest remaining difference
+    (us). A run with noise at in makes the bandwidth matter: a wide one lets noise dips fire
+    marks early."""
     def residual(x, pole):
-        model = tracker_marks(time, signal, segments, x[0] * 1e-3, x[1] * 1e-6, droop, sign, pole)
-        difference = pair_marks(model, marks, 100e-6)
-        if difference is None:
-            return np.full(len(marks), 100.0)
-        return difference * 1e6
+        differences = []
+        for time, signal, segments, marks in runs:
+            model = tracker_marks(time, signal, segments, x[0] * 1e-3, x[1] * 1e-6, droop, sign, pole)
+            difference = pair_marks(model, marks, 100e-6)
+            differences.append(np.full(len(marks), 100.0) if difference is None else difference * 1e6)
+        return np.concatenate(differences)
 
     best = None
     for pole in np.geomspace(20e3, 10e6, 19):
@@ -311,49 +313,62 @@ def tracker_noise(p):
     return float(np.sqrt(np.trapezoid((density * gain) ** 2, frequency)))
 
 
-def tracker_parameters(folder, preamp):
-    """Margin, lag, bandwidth and droop of each side, fitted to the tracker bench's rig with a
-    seeded noise at in near the noise that the tracker sees in the channel."""
-    sigma = tracker_noise(preamp)
-    pole = min(preamp["preamp_pole_hz"], preamp["filter_pole_hz"])
-    # a held gaussian of step ts through a pole of time constant tau keeps this share of its sigma
-    decay = np.exp(-0.5e-6 * 2 * np.pi * pole)
-    share = np.sqrt((1 - decay) / (1 + decay))
+TRACKER_NAMES = ["v(in)", "v(vref)", "v(arm_c)", "v(arm_t)", "v(crest)", "v(trough)",
+                 "v(xdut.crest_hold)", "v(xdut.trough_hold)"]
+
+
+def tracker_run(folder, sigma, pole):
+    """One run of the tracker bench's rig with a noise of sigma (V) at in; its waveforms on a
+    uniform grid, the noise that it printed, and the marks of each side."""
+    folder.mkdir(exist_ok=True)
     rig = (ROOT / "benches/tracker_rig.inc").read_text()
     source = "bin in_src 0 v={"
     if rig.count(source) != 1:
         raise ParameterError("the tracker rig's in source is not where the model adds its noise")
     (folder / "rig_noisy.inc").write_text(rig.replace(source, source + "v(in_noise) + "))
     deck = compose(ROOT / "model/decks/tracker.sp", folder,
-                   {"noise_sigma": f"{sigma / share:.6g}", "noise_pole": f"{pole:.6g}"})
-    text = run(deck, folder)
-    printed = values(text, ["model_deck_done", "noise_mv"])
-    names = ["v(in)", "v(vref)", "v(arm_c)", "v(arm_t)", "v(crest)", "v(trough)",
-             "v(xdut.crest_hold)", "v(xdut.trough_hold)"]
-    table = read_table(folder / "tracker.txt", names)
+                   {"noise_sigma": f"{sigma:.6g}", "noise_pole": f"{pole:.6g}"})
+    printed = values(run(deck, folder), ["model_deck_done", "noise_mv"])
+    table = read_table(folder / "tracker.txt", TRACKER_NAMES)
     # the model's filters need a uniform grid
     time = np.arange(table["x"][0], table["x"][-1], TRACKER_GRID)
-    table = {name: np.interp(time, table["x"], table[name]) for name in names}
+    table = {name: np.interp(time, table["x"], table[name]) for name in TRACKER_NAMES}
     level = float(setting("SIGNOFF_VDD")) / 2
-    signal = table["v(in)"] - table["v(vref)"]
-    arm_crest = f2f.rising_edges(time, table["v(arm_c)"], level)
-    arm_trough = f2f.rising_edges(time, table["v(arm_t)"], level)
-    crest = f2f.rising_edges(time, table["v(crest)"], level)
-    trough = f2f.rising_edges(time, table["v(trough)"], level)
-    if len(crest) < 3 or len(trough) < 3:
-        raise ParameterError(f"the tracker marked {len(crest)} crests and {len(trough)} troughs")
+    result = {"time": time, "table": table, "level": level, "noise_mv": printed["noise_mv"],
+              "signal": table["v(in)"] - table["v(vref)"]}
+    for side, name in (("crest", "v(crest)"), ("trough", "v(trough)"),
+                       ("arm_crest", "v(arm_c)"), ("arm_trough", "v(arm_t)")):
+        result[side] = f2f.rising_edges(time, table[name], level)
+    if len(result["crest"]) < 3 or len(result["trough"]) < 3:
+        raise ParameterError(f"the tracker marked {len(result['crest'])} crests and "
+                             f"{len(result['trough'])} troughs")
+    return result
+
+
+def tracker_parameters(folder, preamp):
+    """Margin, lag, bandwidth and droop of each side, fitted to two runs of the tracker bench's
+    rig: one as the bench runs it, and one with a seeded noise at in near the noise that the
+    tracker sees in the channel."""
+    sigma = tracker_noise(preamp)
+    pole = min(preamp["preamp_pole_hz"], preamp["filter_pole_hz"])
+    # a held gaussian of step ts through a pole of time constant tau keeps this share of its sigma
+    decay = np.exp(-0.5e-6 * 2 * np.pi * pole)
+    share = np.sqrt((1 - decay) / (1 + decay))
+    clean = tracker_run(folder / "clean", 0.0, pole)
+    noisy = tracker_run(folder / "noisy", sigma / share, pole)
     result = {}
-    for side, sign, marks, hold, arm, other in (
-            ("crest", 1, crest, table["v(xdut.crest_hold)"], table["v(arm_c)"], arm_trough),
-            ("trough", -1, trough, table["v(xdut.trough_hold)"], table["v(arm_t)"], arm_crest)):
-        droop = droop_rate(time, hold, marks, other, sign)
-        margin, lag, pole, error = fit_side(time, signal, states(time, arm, level), marks, droop, sign)
+    for side, sign, hold, arm, other in (("crest", 1, "v(xdut.crest_hold)", "v(arm_c)", "arm_trough"),
+                                         ("trough", -1, "v(xdut.trough_hold)", "v(arm_t)", "arm_crest")):
+        droop = droop_rate(clean["time"], clean["table"][hold], clean[side], clean[other], sign)
+        runs = [(r["time"], r["signal"], states(r["time"], r["table"][arm], r["level"]), r[side])
+                for r in (clean, noisy)]
+        margin, lag, side_pole, error = fit_side(runs, droop, sign)
         result[f"{side}_margin_mv"] = float(margin)
         result[f"{side}_lag_us"] = float(lag)
-        result[f"{side}_pole_hz"] = float(pole)
+        result[f"{side}_pole_hz"] = float(side_pole)
         result[f"{side}_droop_mv_per_us"] = droop * 1e-3
         result[f"{side}_fit_us"] = float(error)
-    result["tracker_noise_mv"] = printed["noise_mv"]
+    result["tracker_noise_mv"] = noisy["noise_mv"]
     return result
 
 

@@ -128,7 +128,7 @@ def test_fit_recovers_margin_and_lag():
     signal = (lorentzian(time, 40e-6, 0.15, 12.5e-6) + lorentzian(time, 120e-6, 0.48, 12.5e-6))
     segments = [(25e-6, 80e-6), (100e-6, 190e-6)]
     marks = parameters.tracker_marks(time, signal, segments, 6e-3, 0.5e-6, 0.0, 1, 2e6)
-    margin, lag, pole, error = parameters.fit_side(time, signal, segments, marks, 0.0, 1)
+    margin, lag, pole, error = parameters.fit_side([(time, signal, segments, marks)], 0.0, 1)
     assert error < 0.05
     assert margin == pytest.approx(6.0, rel=0.3)
 

@@ -1,4 +1,4 @@
-model parameters: tracker marks with a seeded noise at in, for the mark margin, lag, bandwidth and droop
+model parameters: tracker marks with a seeded noise at in (none when noise_sigma is 0), for the mark margin, lag, bandwidth and droop
 .param max_step=100n
 
 * white gaussian noise, a new value every 0.5 us, through one pole; noise_sigma and noise_pole
