@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/channel.toml
 
-.PHONY: all setup logic logic-bench stimuli tables test signoff decode crossings flow clean
+.PHONY: all setup logic logic-bench stimuli tables test signoff decode model crossings flow clean
 
 all: logic
 
@@ -43,6 +43,10 @@ signoff: logic
 # the main job: one long record at typical, 38 dB range, 7 mVpp, 20 kb/s
 decode: setup logic
 	signoff sim $(CONFIG) decode_long --corner tt --at gain_sel=1 --at head_mvpp=7 --at bitrate=20000 -j 1 --out build/decode
+
+# the model at typical, both ranges, and its agreement with the transistors
+model: setup logic layout
+	signoff sim $(CONFIG) model_bits model_agree --corner tt -j 3 --out build/model
 
 # each block's shortest bench at the crossings of the ranges, outside CI; the Crossings document keeps the table
 crossings: logic layout

@@ -179,9 +179,10 @@ review, so C1 here is not the C1 of the table above.
        bench source without breakpoints; the logic's input bridge has one threshold, since an
        undefined band made two posedges of one slow edge. With the latch-free tracker the
        20 kb/s records take a 0.25 us maximum step, checked against a quarter of it.
-     - The README's record of the points per clock period, the longest run's CPU time and the
-       whole run's wall time: a fresh-clone `bash .ci/run` of the extracted core and the
-       mismatch rows took 26 min 40 s and 192 CPU minutes on 8 cores.
+     - The README's record of the whole run's wall time: a fresh-clone `bash .ci/run` with the
+       extracted core, the mismatch rows, the model, the logic's bench and flow and every planted
+       fault took 22 min 16 s on 8 cores, after KLU took over the channel's and the tracker's
+       decks.
 
 
 Findings of the model and the logic bench

@@ -52,7 +52,8 @@ The Datasheet holds every row of the specification and of the project with its
 limit and its worst figure at tt, ss_cold and ff_hot and over the fixed-seed mismatch samples,
 each marked as model, transistors (with the drawn core extracted, or a block bench on
 schematics), RTL or routed layout. Its figures and the summary below come from one fresh-clone
-`bash .ci/run` of the commit that gave the model its own comparator run: `signoff run
+`bash .ci/run` of the commit that fitted the model's tracker to its bench's rig with and without
+noise: `signoff run
 signoff/core.toml` (the drawn core alone) ended in SIGNOFF PASS, and `signoff run
 signoff/channel.toml` in SIGNOFF OPEN, with one row open in signoff/pending. Every channel bench
 that holds the core simulates its extracted layout; the comparator, tracker, bias and kit cells
@@ -67,7 +68,7 @@ preamplifier.
 | crest / trough arming threshold | 55 to 85 mV | 75.9 / 77.1 mV | 73.4 to 77.1 mV | met |
 | active supply current / sleep current at ff_hot | 100 uA / 2 uA | 44.8 uA | 0.093 uA | met |
 | bit errors in 100,000 random bits a range, swipe speed changing by 20% (model) | 0 | 0 | 0 at every corner | met |
-| model against transistors, crest-to-trough intervals | 2% of a cell | 0.23% | 0.46% at ff_hot | met |
+| model against transistors, crest-to-trough intervals | 2% of a cell | 0.22% | 0.22% at tt | met |
 | calibration logic bench failures / unknown outputs after reset (RTL) | 0 / 0 | 0 / 0 | | met |
 | logic after the stock flow: setup / hold slack, violations (routed layout) | 0 ns, 0 | 3993.1 / 0.102 ns, 0 | | met |
 | preamplifier phase margin / bias settling | 45 deg / 50 us | 85.8 deg / 0.65 us | 84.6 deg / 0.70 us | met |
@@ -78,7 +79,7 @@ The planted faults, each run by the faults check of the same runs: in the core, 
 the input pair (caught by LVS); in the channel, the NMOS bank's sign switch on the wrong polarity,
 drawn again into the layout (caught by dac_span), the upper arming ladder segment drawn 594 um
 long in place of 294 um (the model's comparator run finds the crest threshold at 146 mV and the
-model row model_errors_typical_38db fails, 12,770 bit errors in a run of the patched copy), and
+model row model_errors_typical_38db fails with 12,770 bit errors), and
 ready raised before cal falls (caught by logic_bench).
 
 The drawn core: DRC clean with the kit's KLayout deck and Magic's rules, LVS of 257 devices and 17
@@ -113,6 +114,7 @@ signoff on the image; Python packages from PyPI):
 | `bash .ci/run` | the test command: installs the Python packages, builds the logic and the core's layout, runs pytest, then `signoff run signoff/core.toml` and `signoff run signoff/channel.toml`, each whole |
 | `make layout` | draws the core (preamp and idac) into build/layout/core.gds |
 | `make flow` | runs sar_cal through the stock OpenROAD flow into build/flow and prints its slack and violations |
+| `make model` | runs the model's 100,000 random bits in both ranges and its agreement with the transistor channel at typical, and prints their figures |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI |
 | `make logic-bench` | runs the calibration logic's self-checking bench and reset test into build/logic_bench, and prints failures and unknown_outputs |
 
@@ -125,9 +127,9 @@ Measured on this machine (8 cores), as a benchmark rather than a timed test:
 
 | what | figure | run |
 |---|---|---|
-| wall time of the whole CI run | 20 min 0 s | `bash .ci/run` in a fresh clone of the commit named under Results, with an empty HOME |
-| summed duration of the channel's 231 sign-off runs in that CI run | 135 min | each run folder's first to last file |
-| the same CI run one commit earlier (the model's comparator run then shared the bench's triangle; every figure the same) | 19 min 18 s | the same |
+| wall time of the whole CI run | 22 min 16 s | `bash .ci/run` in a fresh clone of the commit named under Results, with an empty HOME |
+| summed duration of the channel's 231 sign-off runs in that CI run | 148 min | each run folder's first to last file |
+| the same CI run two and one commits earlier (the model's tracker then fitted to one noisy run; every transistor figure the same) | 19 min 18 s, 20 min 0 s | the same |
 | CPU time of a 20 kb/s long record at tt, before and after KLU | 78 s and 64 s | its run deck from an earlier CI run, run alone with one ngspice thread |
 
 KLU, in the channel's and the tracker's decks, solves the channel's matrix about a fifth faster

@@ -15,10 +15,11 @@ The model in model/ follows the signal from the head to the marks, one function 
 
 The preamplifier rig (model/decks/preamp.sp) holds the extracted core, the bias block, the head
 with its termination and switch, the comparator's input load and the tracker filter. The tracker
-deck (model/decks/tracker.sp) is the tracker bench's rig driven by its 20 kb/s and 2 kb/s pulses
-with a gaussian noise added to in, of the rms that the .noise analysis gives at the tracker input.
-The margin, lag and pole of each side are fitted so that the model's marks fall on the
-transistor marks of that run. Every run of model_bits and model_agree repeats these simulations
+deck (model/decks/tracker.sp) is the tracker bench's rig driven by its 20 kb/s and 2 kb/s pulses,
+run twice: as the bench runs it, and with a seeded gaussian noise added to in, of the rms that the
+.noise analysis gives at the tracker input. The margin, lag and pole of each side are fitted so
+that the model's marks fall on the transistor marks of both runs together; the noisy run ties
+down the pole, since a wide one lets noise dips fire marks early. Every run of model_bits and model_agree repeats these simulations
 at its own corner through the netlists that signoff gives it, and writes the set to
 parameters.json in its run folder.
 
@@ -44,10 +45,12 @@ and compares the intervals between successive marks.
 - The model runs at the corner without mismatch samples, so its offset after trim is the
   nominal one (a few mV). The trimmed offset over mismatch is judged on transistors by the
   calibrate rows.
-- The tracker's pole, margin and lag are fitted to ten marks of one seeded noise run. They are
-  an equivalent circuit of the marking path, not its devices, and can trade against each other:
-  two fits with different noise seeds gave crest poles of 3.5 MHz and 160 kHz with margins of 4.6
-  and 3.7 mV.
+- The tracker's pole, margin and lag are fitted to the five marks a side of each of the two runs,
+  with one noise seed. They are an equivalent circuit of the marking path, not its devices. Fitted
+  to the noisy run alone they traded against each other (crest poles from 112 kHz to 10 MHz over
+  the six corner and range runs of one CI run). Fitted to both, in the CI run named in the README,
+  the poles lie between 112 and 892 kHz, the margins between 3.5 and 4.3 mV and the lags within
+  0.9 us, and the fit leaves at most 0.54 us between model and transistor marks (trough, ff_hot).
 - The arming time-out of the logic (1 ms without an arming change) is not modelled; the records
   have no gap that long.
 
