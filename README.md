@@ -129,6 +129,7 @@ Measured on this machine (8 cores), as a benchmark rather than a timed test:
 |---|---|---|
 | wall time of the whole CI run | 22 min 16 s | `bash .ci/run` in a fresh clone of the commit named under Results, with an empty HOME |
 | summed duration of the channel's 231 sign-off runs in that CI run | 148 min | each run folder's first to last file |
+| the same CI run of the commit that wrote the datasheet and README from it (docs and a make target only; every figure the same) | 24 min 7 s | the same |
 | the same CI run two and one commits earlier (the model's tracker then fitted to one noisy run; every transistor figure the same) | 19 min 18 s, 20 min 0 s | the same |
 | CPU time of a 20 kb/s long record at tt, before and after KLU | 78 s and 64 s | its run deck from an earlier CI run, run alone with one ngspice thread |
 
