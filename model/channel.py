@@ -7,14 +7,20 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import signal as filters
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "model"))
 import f2f  # noqa: E402
-from parameters import low_pass, tracker_marks  # noqa: E402
 
 MAGNITUDE_BITS = 5
+
+
+def low_pass(value, pole_hz, dt):
+    """First-order low-pass, exact for a signal held over each step, starting settled."""
+    alpha = 1.0 - np.exp(-2.0 * np.pi * pole_hz * dt)
+    state = filters.lfilter_zi([alpha], [1.0, alpha - 1.0]) * value[0]
+    return filters.lfilter([alpha], [1.0, alpha - 1.0], value, zi=state)[0]
 
 
 def head(emf, dt, p):
@@ -99,6 +105,38 @@ def segments(time, state, side):
     starts = np.flatnonzero(change == 1)
     ends = np.flatnonzero(change == -1)
     return [(time[a], time[b] if b < time.size else time[-1] + (time[1] - time[0])) for a, b in zip(starts, ends)]
+
+
+def tracker_marks(time, signal, segments, margin, lag, droop, sign, pole_hz=None):
+    """Marks of one side of the tracker in each of its arming states (start, end).
+
+    The tracker sees in through its own bandwidth (a first-order pole). Within a
+    state the hold follows the extremum of sign*in and drifts back by droop; a mark
+    comes lag after sign*in first falls margin below the hold.
+    """
+    marks = []
+    value = sign * np.asarray(signal, dtype=float)
+    if pole_hz is not None:
+        value = low_pass(value, pole_hz, time[1] - time[0])
+    for start, end in segments:
+        a, b = np.searchsorted(time, [start, end])
+        if b - a < 2:
+            continue
+        t = time[a:b]
+        v = value[a:b]
+        hold = np.maximum.accumulate(v + droop * (t - t[0])) - droop * (t - t[0])
+        below = np.flatnonzero(v < hold - margin)
+        if not below.size:
+            continue
+        k = below[0]
+        if k == 0:
+            marks.append(t[0] + lag)
+            continue
+        gap_now = hold[k] - margin - v[k]
+        gap_before = hold[k - 1] - margin - v[k - 1]
+        share = -gap_before / (gap_now - gap_before)
+        marks.append(t[k - 1] + share * (t[k] - t[k - 1]) + lag)
+    return np.array(marks)
 
 
 def tracker(time, out, state, p):

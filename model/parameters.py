@@ -12,11 +12,11 @@ from pathlib import Path
 
 import numpy as np
 from scipy import optimize
-from scipy import signal as filters
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import f2f  # noqa: E402
+from channel import tracker_marks  # noqa: E402
 
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__and2_1")
@@ -195,45 +195,6 @@ def comparator_parameters(folder):
     text = run(deck, folder)
     printed = values(text, ["arm_crest_mv", "arm_trough_mv", "cmp_offset_mv"])
     return printed
-
-
-def tracker_marks(time, signal, segments, margin, lag, droop, sign, pole_hz=None):
-    """Marks of one side of the tracker in each of its arming states (start, end).
-
-    The tracker sees in through its own bandwidth (a first-order pole). Within a
-    state the hold follows the extremum of sign*in and drifts back by droop; a mark
-    comes lag after sign*in first falls margin below the hold.
-    """
-    marks = []
-    value = sign * np.asarray(signal, dtype=float)
-    if pole_hz is not None:
-        value = low_pass(value, pole_hz, time[1] - time[0])
-    for start, end in segments:
-        a, b = np.searchsorted(time, [start, end])
-        if b - a < 2:
-            continue
-        t = time[a:b]
-        v = value[a:b]
-        hold = np.maximum.accumulate(v + droop * (t - t[0])) - droop * (t - t[0])
-        below = np.flatnonzero(v < hold - margin)
-        if not below.size:
-            continue
-        k = below[0]
-        if k == 0:
-            marks.append(t[0] + lag)
-            continue
-        gap_now = hold[k] - margin - v[k]
-        gap_before = hold[k - 1] - margin - v[k - 1]
-        share = -gap_before / (gap_now - gap_before)
-        marks.append(t[k - 1] + share * (t[k] - t[k - 1]) + lag)
-    return np.array(marks)
-
-
-def low_pass(value, pole_hz, dt):
-    """First-order low-pass, exact for a signal held over each step, starting settled."""
-    alpha = 1.0 - np.exp(-2.0 * np.pi * pole_hz * dt)
-    state = filters.lfilter_zi([alpha], [1.0, alpha - 1.0]) * value[0]
-    return filters.lfilter([alpha], [1.0, alpha - 1.0], value, zi=state)[0]
 
 
 def states(time, wave, level):

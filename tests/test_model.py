@@ -102,12 +102,12 @@ def test_mark_delay_of_a_lorentzian(sign):
     time = np.arange(0, 60e-6, dt)
     amplitude, pw50, margin, lag = 0.15, 12.5e-6, 5e-3, 0.4e-6
     signal = sign * lorentzian(time, 30e-6, amplitude, pw50)
-    marks = parameters.tracker_marks(time, signal, [(10e-6, 60e-6)], margin, lag, 0.0, sign)
+    marks = channel.tracker_marks(time, signal, [(10e-6, 60e-6)], margin, lag, 0.0, sign)
     expected = 30e-6 + pw50 / 2 * np.sqrt(margin / (amplitude - margin)) + lag
     assert len(marks) == 1
     assert marks[0] == pytest.approx(expected, abs=10e-9)
     # the other side's tracker, on this pulse, marks at once
-    wrong = parameters.tracker_marks(time, signal, [(10e-6, 60e-6)], margin, lag, 0.0, -sign)
+    wrong = channel.tracker_marks(time, signal, [(10e-6, 60e-6)], margin, lag, 0.0, -sign)
     assert wrong[0] < 15e-6
 
 
@@ -115,11 +115,11 @@ def test_droop_delays_a_slow_mark_and_can_erase_it():
     dt = 50e-9
     time = np.arange(0, 2e-3, dt)
     signal = lorentzian(time, 1e-3, 0.15, 125e-6)
-    held = parameters.tracker_marks(time, signal, [(0.8e-3, 2e-3)], 5e-3, 0.0, 0.0, 1)
-    drooping = parameters.tracker_marks(time, signal, [(0.8e-3, 2e-3)], 5e-3, 0.0, 200.0, 1)
+    held = channel.tracker_marks(time, signal, [(0.8e-3, 2e-3)], 5e-3, 0.0, 0.0, 1)
+    drooping = channel.tracker_marks(time, signal, [(0.8e-3, 2e-3)], 5e-3, 0.0, 200.0, 1)
     assert drooping[0] > held[0] + 0.5e-6
     # a hold that droops faster than the pulse falls follows it down and never marks
-    assert parameters.tracker_marks(time, signal, [(0.8e-3, 2e-3)], 5e-3, 0.0, 2e3, 1).size == 0
+    assert channel.tracker_marks(time, signal, [(0.8e-3, 2e-3)], 5e-3, 0.0, 2e3, 1).size == 0
 
 
 def test_fit_recovers_margin_and_lag():
@@ -127,7 +127,7 @@ def test_fit_recovers_margin_and_lag():
     time = np.arange(0, 200e-6, dt)
     signal = (lorentzian(time, 40e-6, 0.15, 12.5e-6) + lorentzian(time, 120e-6, 0.48, 12.5e-6))
     segments = [(25e-6, 80e-6), (100e-6, 190e-6)]
-    marks = parameters.tracker_marks(time, signal, segments, 6e-3, 0.5e-6, 0.0, 1, 2e6)
+    marks = channel.tracker_marks(time, signal, segments, 6e-3, 0.5e-6, 0.0, 1, 2e6)
     margin, lag, pole, error = parameters.fit_side([(time, signal, segments, marks)], 0.0, 1)
     assert error < 0.05
     assert margin == pytest.approx(6.0, rel=0.3)
