@@ -15,6 +15,7 @@ from scipy import optimize
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+import decode  # noqa: E402
 import f2f  # noqa: E402
 from channel import tracker_marks  # noqa: E402
 
@@ -124,28 +125,17 @@ def values(text, names):
 
 
 def read_table(path, columns):
-    """Columns of a wrdata file with vector names; every value finite, time rising."""
+    """Columns of a wrdata file with vector names, read as the decoding post reads its marks, and
+    its first column (time or frequency) as x; every value must be finite."""
     path = Path(path)
-    if not path.exists():
-        raise ParameterError(f"{path} is missing")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise ParameterError(f"{path} is empty")
-    header = lines[0].split()
     try:
-        table = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise ParameterError(f"{path}: {error}") from None
-    if table.ndim != 2 or table.shape[0] < 3 or table.shape[1] != len(header):
-        raise ParameterError(f"{path}: rows do not match its header")
-    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) < 0):
-        raise ParameterError(f"{path}: values are not finite or the sweep runs backwards")
-    result = {"x": table[:, 0]}
-    for column in columns:
-        if column not in header:
-            raise ParameterError(f"{path} has no column {column}")
-        result[column] = table[:, header.index(column)]
-    return result
+        first = path.read_text().split("\n", 1)[0].split()[:1]
+        table = decode.read_columns(path, first + list(columns))
+    except (OSError, decode.PostError) as error:
+        raise ParameterError(str(error)) from None
+    if not first or not all(np.all(np.isfinite(column)) for column in table.values()):
+        raise ParameterError(f"{path}: values are missing or not finite")
+    return {"x": table[first[0]], **{column: table[column] for column in columns}}
 
 
 def first_order_pole(frequency, response):

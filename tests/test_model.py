@@ -233,6 +233,20 @@ def test_bad_parameter_fails(tmp_path, change):
         parameters.load(path)
 
 
+def test_tables_read_their_columns_and_fail_when_garbled(tmp_path):
+    path = tmp_path / "response.txt"
+    path.write_text(" frequency out_re\n 100 2.0\n 200 1.5\n 400 1.0\n")
+    table = parameters.read_table(path, ["out_re"])
+    assert table["x"].tolist() == [100, 200, 400] and table["out_re"].tolist() == [2.0, 1.5, 1.0]
+    for text in (" frequency out_re\n 100 2.0\n 200 nan\n 400 1.0\n", " frequency out_re\n 100 2.0\n",
+                 " frequency out_re\n 100 2.0\n 200 x\n 400 1.0\n", ""):
+        path.write_text(text)
+        with pytest.raises(parameters.ParameterError):
+            parameters.read_table(path, ["out_re"])
+    with pytest.raises(parameters.ParameterError):
+        parameters.read_table(tmp_path / "none.txt", ["out_re"])
+
+
 def test_printed_values_are_read_once():
     assert parameters.values("a = 1.5\nb = -2e-3\n", ["a", "b"]) == {"a": 1.5, "b": -2e-3}
     with pytest.raises(parameters.ParameterError):
