@@ -82,7 +82,7 @@ long in place of 294 um (the model's comparator run finds the crest threshold at
 model row model_errors_typical_38db fails with 12,770 bit errors), and
 ready raised before cal falls (caught by logic_bench).
 
-The drawn core: DRC clean with the kit's KLayout deck and Magic's rules, LVS of 257 devices and 17
+The drawn core, in the same CI run: DRC clean with the kit's KLayout deck and Magic's rules, LVS of 257 devices and 17
 ports, 4,359 fF of extracted wiring, 39,973 um².
 
 ![core layout](doc/plots/core_layout.png)

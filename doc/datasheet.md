@@ -52,7 +52,8 @@ The head is a series 300 ohm and 5 mH driven by its EMF, returned to vref. The E
 sum of Lorentzian pulses of alternating sign, one at each flux transition of the F2F record, with
 a PW50 of a quarter of a bit cell. The channel terminates the head with about 10 kohm
 (res_high_po) against the inductance's ringing with the pin capacitance; the head, the
-termination and the input switch form a pole near 390 kHz.
+termination and the input switch form a pole near 390 kHz (the model's AC run at tt in the run
+named under Results, extracted core).
 
 ## Gain ranges
 
@@ -61,7 +62,7 @@ termination and the input switch form a pole near 390 kHz.
 | 1 | 38 dB | 4 to 12 mVpp | 0.30 to 0.91 Vpp | 37.6 dB (x75.7) | 151 kHz | 176 kHz |
 | 0 | 28 dB | 12 to 36 mVpp | 0.29 to 0.87 Vpp | 27.7 dB (x24.2) | 293 kHz | 560 kHz |
 
-The gains and poles come from the model's AC runs at tt with the extracted core (model_bits run
+The output swings are the head ranges times these gains. The gains and poles come from the model's AC runs at tt with the extracted core (model_bits run
 folders tt_gain_sel_1 and tt_gain_sel_0 of the run named under Results). Over the corners the gain
 holds within 0.2% (77.5 to 77.7 in the 38 dB range, preamplifier alone) and the 38 dB pole moves
 from 137 kHz (ss_cold) to 226 kHz (ff_hot). The output sits at vref plus the amplified head signal.
@@ -82,6 +83,8 @@ cal opens the head switch, ties the preamplifier input to vref, and runs the sea
 vref with the arming comparators' latch cleared to idle. The sign is decided at code zero, then the
 five magnitude bits from the MSB, one decision every four clock periods, while a half-unit source
 opposes the correction. cal falls with the last decision and ready rises one step later.
+
+The steps are counted by the logic's clock, as the logic bench checks them (row logic_bench).
 
 | step | clocks | time at 250 kHz |
 |---|---|---|
@@ -119,8 +122,8 @@ power-on reset the same holds from the rise of rst_n (row ready_after_reset).
 The comparator's latch has three states. cal clears it to idle. It enters crest when out rises
 above vref + 70 mV and trough when out falls below vref - 70 mV (rows arm_crest and arm_trough).
 In each state the tracker's closed-loop peak detector holds the extremum on its own 8 pF hold, and
-raises crest or trough once the signal has fallen back from the held level by a fixed margin of
-about 5 mV. The filter and the tracker delay both marks alike, so the F2F decoder should judge the
+raises crest or trough once the signal has fallen back from the held level by a fixed margin, a
+resistor drop of 4.4 to 5.9 mV over the corners (Tracker design notes). The filter and the tracker delay both marks alike, so the F2F decoder should judge the
 intervals between marks, which the interval rows hold within 5% of a bit cell of the head's own.
 The logic returns the latch to idle after 1 ms without an arming change (disarm), so the end of a
 card leaves the channel ready for the next.

@@ -73,3 +73,13 @@ marked 0.79 us later than the crests on average (5.47 and 6.26 us after the head
 against 0.07 us in the run without mismatch, so the rise is the sample's crest/trough asymmetry.
 The filter broadens the pulse at the tracker's input, which turns the same loop error into a
 longer time; that this accounts for the whole rise was not checked.
+
+## The planted ladder fault crashed the model
+
+The first CI run with the planted ladder fault (the upper arming segment 594 um long) did not
+count as a catch: the model took its thresholds from the comparator bench itself, whose triangle
+reaches only 120 mV from vref, so the crest threshold near 146 mV was never crossed, the measure
+failed and model_bits exited with an error. Fix: the comparator bench's rig moved into
+benches/comparator_rig.inc, and the model runs it with its own triangle of 300 mV at the bench's
+slope (model/decks/comparator.sp), which finds the same 75.9 and 77.1 mV at tt and 146 mV under the
+fault. The comparator bench and its rows are unchanged.
