@@ -44,8 +44,8 @@ xcore vdd vss vref inp out gain_buf gain_buf_n sign mag4 mag3 mag2 mag1 mag0 hal
 xcmp vdd vss out vref cal disarm ibias_cmp iref_cmp sleep_buf cmp arm_crest arm_trough comparator
 xtrk vdd vss track_in vref arm_crest arm_trough ibias_trk sleep_buf crest_i trough_i tracker
 
-* the tracker sees out through a pole near 50 kHz. Without it the preamplifier's noise up to its
-* 180 kHz closed-loop pole let noise dips fire marks early on the slow edges of 2 kb/s pulses
+* the tracker sees out through a pole near 50 kHz, which keeps the preamplifier's noise up to its
+* 180 kHz closed-loop pole from the tracker, where noise dips move marks early on slow edges
 xrflt out track_in vss sky130_fd_pr__res_high_po w=0.35 l=540 $ about 500 kohm
 xcflt track_in vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56 $ about 6.4 pF
 

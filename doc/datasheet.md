@@ -68,8 +68,8 @@ holds within 0.2% (77.5 to 77.7 in the 38 dB range, preamplifier alone) and the 
 from 137 kHz (ss_cold) to 226 kHz (ff_hot). The output sits at vref plus the amplified head signal.
 The tracker sees the output through an RC of 500 kohm and 6.4 pF, with a pole of 46 kHz at tt,
 39 kHz at ss_cold and 58 kHz at ff_hot. It keeps the preamplifier's noise above the signal band
-from firing marks early on slow pulses (Channel model design notes, "Noise fired early marks on
-slow pulses").
+away from the tracker, which halves the model's worst interval error under noise (Channel model
+design notes, "Noise fired early marks on slow pulses").
 
 ![preamplifier response](plots/preamp_response.png)
 

@@ -74,6 +74,14 @@ against 0.07 us in the run without mismatch, so the rise is the sample's crest/t
 The filter broadens the pulse at the tracker's input, which turns the same loop error into a
 longer time; that this accounts for the whole rise was not checked.
 
+Those 71 errors came from a tracker fitted to the noisy run alone, which put the crest side's pole
+at 3.5 MHz. Once the tracker was fitted to the clean and the noisy run together (poles of 112 to
+892 kHz), the same model without the filter (its pole set to 1 GHz, parameters of the tt, 38 dB
+run of the CI run named in the README) gave 0 bit errors in the 500 records, with a worst interval
+error of 2.77% against 1.32% with the filter. The filter is kept for that margin against noise,
+at the cost of the rise over mismatch above; the channel was not run on transistors without it
+after the refit.
+
 ## The planted ladder fault crashed the model
 
 The first CI run with the planted ladder fault (the upper arming segment 594 um long) did not
