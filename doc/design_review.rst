@@ -207,7 +207,7 @@ channel as built, and treated as review findings.
        after arming on the slow edges of the pulses, about 21% of a cell early. With the tracker
        later fitted to a clean and a noisy run together, the model without the filter gave
        0 errors and a worst interval error of 2.77%, against 1.32% with it.
-     - blocks model_errors (with the first tracker fit); halves the noise margin (refit)
+     - blocks model_errors with the first tracker fit; doubles the interval error under noise after the refit
      - An RC of 500 kohm and 6.4 pF (a pole near 46 kHz) between the preamplifier output and the
        tracker; the comparator still sees the output, so arming and the search are unchanged.
      - Rows model_errors (both ranges, every corner) and model_errors_typical_38db with its
