@@ -27,12 +27,13 @@ stimuli:
 tables:
 	$(PYTHON) sizing/gmid.py
 
-# the drawn core, from its script
+# the drawn blocks, each from its own script
+LAYOUTS := core
 .PHONY: layout
-layout: build/layout/core.gds
+layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/core.gds: layout/core.py circuits/core.spice circuits/preamp.spice circuits/idac.spice
-	$(PYTHON) layout/core.py
+build/layout/%.gds: layout/%.py layout/primitives.py $(wildcard circuits/*.spice)
+	$(PYTHON) layout/$*.py
 
 test: logic
 	$(PYTHON) -m pytest -q tests

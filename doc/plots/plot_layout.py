@@ -1,12 +1,13 @@
-"""Renders the drawn core to a PNG in the kit's layer colours.
+"""Renders a drawn block to a PNG in the kit's layer colours.
 
-usage: klayout -zz -r doc/plots/plot_core_layout.py -rd gds=build/layout/core.gds -rd png=doc/plots/core_layout.png
+usage: klayout -zz -r doc/plots/plot_layout.py -rd gds=build/layout/core.gds -rd png=doc/plots/core_layout.png
 """
+import os
 import sys
 
 import pya
 
-LAYER_PROPERTIES = "/opt/pdk/sky130A/libs.tech/klayout/tech/sky130A.lyp"
+LAYER_PROPERTIES = os.environ.get("PDK_ROOT", "/opt/pdk") + "/sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 # drawing layers only, since implants, labels and cut arrays turn the picture grey at this scale
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 13), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}

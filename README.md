@@ -1,4 +1,4 @@
-# quest-stripe
+"""Renders a drawn block to a PNG in the kit's layer colours.
 
 quest-stripe is one read channel of a magnetic-stripe card reader front end on SKY130. It takes the
 read head's signal and delivers crest and trough pulses, whose rising edges mark the extrema of the
@@ -88,7 +88,7 @@ ports, 4,359 fF of extracted wiring, 39,973 um².
 ![core layout](doc/plots/core_layout.png)
 
 The core as drawn by layout/core.py (`make layout`), rendered from build/layout/core.gds by
-doc/plots/plot_core_layout.py.
+doc/plots/plot_layout.py.
 
 The crossings of the ranges that the three corners do not reach (slow transistors hot, fast
 transistors cold at either supply, passives against transistors) run outside CI with `make

@@ -1,10 +1,10 @@
-# Core layout
+"""Renders a drawn block to a PNG in the kit's layer colours.
 
 The core (preamp and idac) is drawn by layout/core.py, which paints every device and wire through Magic and writes build/layout/core.gds and build/layout/core.mag (`make layout`). The script reads the devices, their sizes and their nets from the cell files (circuits/core.spice, circuits/preamp.spice, circuits/idac.spice), so a size changed in a schematic is drawn at the next build. Placement, dummies and wiring are the script's own, and it stops if a schematic device is left unplaced or placed twice. The layout is always built from the script and never committed.
 
 ![core layout](../plots/core_layout.png)
 
-The picture is generated from build/layout/core.gds by doc/plots/plot_core_layout.py (`klayout -zz -r doc/plots/plot_core_layout.py -rd gds=build/layout/core.gds -rd png=doc/plots/core_layout.png`) and committed with its generator.
+The picture is generated from build/layout/core.gds by doc/plots/plot_layout.py (`klayout -zz -r doc/plots/plot_layout.py -rd gds=build/layout/core.gds -rd png=doc/plots/core_layout.png`) and committed with its generator.
 
 ## Floorplan
 
