@@ -524,16 +524,20 @@ def draw_mim(canvas, x0, y0, w, l):
     return [(y0 + l - 1.0, x0 + w - 1.0), (y0 + 1.0, column)]
 
 
-def build(name, canvas):
-    """paints the canvas in Magic, checks it with Magic's full rules, and writes NAME.gds and NAME.mag"""
+def build(name, canvas, gds_first=False):
+    """paints the canvas in Magic, checks it with Magic's full rules, and writes NAME.gds and NAME.mag;
+    with gds_first the GDS is written before the check, since a GDS written after it can lack the RPM
+    implant over res_high_po bodies, which then extract as res_generic_po"""
     BUILD.mkdir(parents=True, exist_ok=True)
     (BUILD / f"{name}.gds").unlink(missing_ok=True)
     script = BUILD / f"{name}.tcl"
+    write = [f"gds write {BUILD / (name + '.gds')}"]
     script.write_text("\n".join(
         ["units internal", "snap internal", f"cellname create {name}", f"load {name}"] + canvas.lines +
+        (write if gds_first else []) +
         ["select top cell", "drc style drc(full)", "drc check", "drc catchup",
-         'puts "magic drc errors: [drc list count total]"',
-         f"gds write {BUILD / (name + '.gds')}", "save " + str(BUILD / (name + ".mag")), "quit -noprompt"]) + "\n")
+         'puts "magic drc errors: [drc list count total]"'] +
+        ([] if gds_first else write) + ["save " + str(BUILD / (name + ".mag")), "quit -noprompt"]) + "\n")
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
                             cwd=BUILD, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     log = BUILD / f"{name}.magic.log"
@@ -543,3 +547,18 @@ def build(name, canvas):
     for line in result.stdout.splitlines():
         if "drc errors" in line:
             print(f"{name}: {line}")
+
+
+def shifted(canvas, dx):
+    """a copy of the canvas moved right by dx, for an array drawn beside another"""
+    copy = Canvas()
+    step = round(dx / GRID)
+    for line in canvas.lines:
+        words = line.split()
+        if words[:2] == ["box", "values"]:
+            x0, y0, x1, y1 = (int(word) for word in words[2:])
+            line = f"box values {x0 + step} {y0} {x1 + step} {y1}"
+        elif words[:2] == ["box", "position"]:
+            line = f"box position {int(words[2]) + step} {words[3]}"
+        copy.lines.append(line)
+    return copy
