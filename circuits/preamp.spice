@@ -7,14 +7,14 @@ xfeedback vdd vss out fb vref gain_sel gain_sel_b preamp_feedback
 .subckt preamp_amp vdd vss inp inn out ibias sleep
 
 * sleep inverter
-xsleep_p sleep_b sleep vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xsleep_n sleep_b sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xsleep_p sleep_b sleep vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ logic only, minimum length, twice the nfet's width
+xsleep_n sleep_b sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ logic only, minimum size
 
 * bias diode, terminates ibias
-xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ the nmos current unit (0.5 uA/um) that the tail and the sink copy
 
 * tail, 10 units
-xtail1 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xtail1 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 10 units of xbias for the 10 uA tail
 xtail2 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xtail3 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xtail4 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -26,27 +26,27 @@ xtail9 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.5
 xtail10 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * input pair, four fingers a side for a common-centroid layout
-xinp1 stage1 inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xinp1 stage1 inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ weak inversion (gm/ID near 22, 110 uS at 5 uA), 80 um wide where gm needs 49, for 1/f noise, L=2 for a pair gain near 170
 xinp2 stage1 inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xinp3 stage1 inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xinp4 stage1 inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xinn1 mirror inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xinn1 mirror inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ matches xinp1
 xinn2 mirror inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xinn3 mirror inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xinn4 mirror inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * load mirror, diode on the inn side so that inp to out is non-inverting
-xload1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=2 as=4.35 ad=4.35 ps=30.58 pd=30.58
+xload1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=2 as=4.35 ad=4.35 ps=30.58 pd=30.58 $ lvt at gm/ID near 12 (vsg 0.55 V at tt, 0.77 V at ss_cold), 30 um for 5 uA
 xload2 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=2 as=4.35 ad=4.35 ps=30.58 pd=30.58
-xload3 stage1 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=2 as=4.35 ad=4.35 ps=30.58 pd=30.58
+xload3 stage1 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=2 as=4.35 ad=4.35 ps=30.58 pd=30.58 $ matches xload1
 xload4 stage1 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=2 as=4.35 ad=4.35 ps=30.58 pd=30.58
 
 * output stage, same current density as the load mirror
-xdrive1 out stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=2 as=5.22 ad=5.22 ps=36.58 pd=36.58
+xdrive1 out stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=2 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ the load's current density at 12 uA, 72 um as four fingers
 xdrive2 out stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=2 as=5.22 ad=5.22 ps=36.58 pd=36.58
 xdrive3 out stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=2 as=5.22 ad=5.22 ps=36.58 pd=36.58
 xdrive4 out stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=2 as=5.22 ad=5.22 ps=36.58 pd=36.58
-xsink1 out ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xsink1 out ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 12 units of xbias for the 12 uA output stage
 xsink2 out ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xsink3 out ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xsink4 out ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -60,20 +60,20 @@ xsink11 out ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.5
 xsink12 out ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * miller compensation with nulling resistor
-xcomp stage1 zero sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-xnull zero out vss sky130_fd_pr__res_high_po w=0.69 l=14
+xcomp stage1 zero sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.2 pF, under the 2.2 pF that keeps the gain-bandwidth above 8 MHz at 110 uS
+xnull zero out vss sky130_fd_pr__res_high_po w=0.69 l=14 $ 7.1 kOhm, near 1/gm of the output stage (6.9 kOhm), against the right-half-plane zero
 
 * sleep parking
-xpark_bias ibias sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpark_mirror mirror sleep_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpark_stage1 stage1 sleep_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpark_bias ibias sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ holds a node in sleep, minimum size
+xpark_mirror mirror sleep_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ holds a node in sleep, minimum size
+xpark_stage1 stage1 sleep_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ holds a node in sleep, minimum size
 .ends preamp_amp
 
 * Rf of 78 and Rg of one matched 10 kOhm segment; the gain switch shorts the upper 54
 .subckt preamp_feedback vdd vss out fb vref gain_sel gain_sel_b
 
 * upper Rf, 543 kOhm
-xupper1 out upper1 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
+xupper1 out upper1 vss sky130_fd_pr__res_high_po w=0.69 l=20.1 $ the 10 kOhm unit of Rf and Rg, so that the gain is a count of segments
 xupper2 upper1 upper2 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 xupper3 upper2 upper3 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 xupper4 upper3 upper4 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
@@ -129,7 +129,7 @@ xupper53 upper52 upper53 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 xupper54 upper53 tap vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 
 * lower Rf, 241 kOhm
-xlower1 tap lower1 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
+xlower1 tap lower1 vss sky130_fd_pr__res_high_po w=0.69 l=20.1 $ same unit as xupper1
 xlower2 lower1 lower2 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 xlower3 lower2 lower3 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 xlower4 lower3 lower4 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
@@ -155,9 +155,9 @@ xlower23 lower22 lower23 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 xlower24 lower23 fb vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 
 * Rg
-xground fb vref vss sky130_fd_pr__res_high_po w=0.69 l=20.1
+xground fb vref vss sky130_fd_pr__res_high_po w=0.69 l=20.1 $ same unit as xupper1
 
 * gain switch, on at gain_sel low
-xswitch_n out gain_sel_b tap vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xswitch_p out gain_sel tap vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xswitch_n out gain_sel_b tap vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ lvt at minimum length for a low on-resistance near vref, against the 543 kOhm that it shorts
+xswitch_p out gain_sel tap vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ lvt at its minimum length, twice the nfet's width
 .ends preamp_feedback
