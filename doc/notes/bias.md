@@ -100,7 +100,7 @@ Extracted wiring capacitance of the loop nets, from the pex netlist of the same 
 | vr | 35.6 | vss 20.6, g 5.5, vdd 4.6, src 2.4 |
 | vref | 20.5 | vdd 8.1, d1 2.9, vss 2.8 |
 
-In the channel configuration every bench that instantiates bias now simulates this extraction. `signoff sim signoff/channel.toml startup --corner tt -j 2 --out build/bst` gave settle_us = 0.762 us, and `signoff sim signoff/channel.toml supply --corner ff_hot -j 1 --out build/bsup` gave sleep_ua = 0.0935 uA and active_ua = 58.14 uA in both ranges, with the core and the bias block extracted. At tt, `signoff sim signoff/channel.toml startup_ready --corner tt -j 2 --out build/bready` gave ready 175.5 us after the 1 ms ramp and 175.2 us after wake-up (at most 200), and `signoff sim signoff/channel.toml idac_span --corner tt -j 2 --out build/bspan` gave a span of 13.36 and 13.79 mV (28 and 38 dB) and, over its 10 mismatch samples a range, 12.36 mV at worst (28 dB, sample 9, at least 12) with a DNL of 0.41 LSB. The sign-off run recorded in the README, with the bias block's schematic, had 12.49 mV there. The extracted netlist lists the devices in another order, so a sample of the same seed does not draw the same mismatch on the two netlists.
+In the channel configuration every bench that instantiates bias now simulates this extraction. `signoff sim signoff/channel.toml startup --corner tt -j 2 --out build/bst` gave settle_us = 0.762 us, and `signoff sim signoff/channel.toml supply --corner ff_hot -j 1 --out build/bsup` gave sleep_ua = 0.0935 uA and active_ua = 58.14 uA in both ranges, with the core and the bias block extracted. At tt, `signoff sim signoff/channel.toml startup_ready --corner tt -j 2 --out build/bready` gave ready 175.5 us after the 1 ms ramp and 175.2 us after wake-up (at most 200), and `signoff sim signoff/channel.toml idac_span --corner tt -j 2 --out build/bspan` gave a span of 13.36 and 13.79 mV (28 and 38 dB) and, over its 10 mismatch samples a range, 12.36 mV at worst (28 dB, sample 9, at least 12) with a DNL of 0.41 LSB. The sign-off run recorded in the README, with the bias block's schematic, had 12.49 mV there. The samples were not compared one by one with that run, whose draws need not be the same on the flat, renumbered extracted netlist.
 
 ### Loop margin on the layout
 
