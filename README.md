@@ -1,4 +1,4 @@
-"""Renders a drawn block to a PNG in the kit's layer colours.
+# quest-stripe
 
 quest-stripe is one read channel of a magnetic-stripe card reader front end on SKY130. It takes the
 read head's signal and delivers crest and trough pulses, whose rising edges mark the extrema of the

@@ -21,7 +21,7 @@ With xmkick removed from a copy of the cell, the core stays at zero current afte
 
 ## Layout
 
-The block is drawn by layout/bias.py (`make layout`), which reads the devices, sizes and nets of bias and bias_core from circuits/bias.spice and paints them through Magic with the drawing primitives of layout/primitives.py into build/layout/bias.gds and bias.mag. The script stops if a device is left unplaced or placed twice. The block is 45.9 by 125.7 um (5,820 um² as signoff measures it), within the 6,000 um² budget.
+The block is drawn by layout/bias.py (`make layout`), which reads the devices, sizes and nets of bias and bias_core from circuits/bias.spice and paints them through Magic with the drawing primitives of layout/primitives.py into build/layout/bias.gds and bias.mag. The script stops if a device is left unplaced or placed twice. The block is 46.3 by 125.7 um (5,820 um² as signoff measures it), within the 6,000 um² budget.
 
 ![bias layout](../plots/bias_layout.png)
 
@@ -38,7 +38,7 @@ The resistor string sets the height of the block, so the transistors and the cap
 | capacitors | none | xcc (15 by 15 um), then xcst (10 by 10 um), above the pmos array and beside every device |
 | resistors | p-tap | one row: dummy, xrz, xrr1 to xrr8, xrs, dummy |
 
-Neither capacitor has its lower plate (metal 3) on vss (xcc's is cz, xcst's is st), so both stand beside the devices and not over them. Their plates reach their straps on m4. Rows, tracks, stubs and straps follow the core's scheme (Core layout design notes, "Floorplan"): every transistor stands with its source below the gate, each row has m2 tracks below and above, and a net that leaves its track region takes its own track to its strap.
+Neither capacitor has its lower plate (metal 3) on vss (xcc's is cz, xcst's is st), so both stand beside the devices and not over them. Their plates reach their straps on m4. Rows, tracks, stubs and straps follow the core's scheme (Core layout, "Floorplan"): every transistor stands with its source below the gate, each row has m2 tracks below and above, and a net that leaves its track region takes its own track to its strap.
 
 The resistor tracks run under the straps of other nets, where a via of a transistor track at the same height would short them. The transistor column therefore starts above the resistor column's lower tracks, and the script stops if its arrays reach the upper tracks. Between those bands the transistor tracks cross the resistor column on m2 over the bodies.
 

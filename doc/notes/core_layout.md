@@ -1,4 +1,4 @@
-"""Renders a drawn block to a PNG in the kit's layer colours.
+# Core layout
 
 The core (preamp and idac) is drawn by layout/core.py, which paints every device and wire through Magic and writes build/layout/core.gds and build/layout/core.mag (`make layout`). The script reads the devices, their sizes and their nets from the cell files (circuits/core.spice, circuits/preamp.spice, circuits/idac.spice), so a size changed in a schematic is drawn at the next build. Placement, dummies and wiring are the script's own, and it stops if a schematic device is left unplaced or placed twice. The layout is always built from the script and never committed.
 
