@@ -10,11 +10,16 @@ all: logic
 setup:
 	$(PYTHON) -m pip install --quiet numpy scipy pytest matplotlib
 
-logic: build/logic/sar_cal.vvp
+logic: build/logic/sar_cal.vvp build/logic/sar_cal_power.inc
 
 build/logic/sar_cal.vvp: logic/sar_cal.sv
 	mkdir -p build/logic
 	iverilog -g2012 -o $@ $<
+
+# the logic's supply current from the kit's Liberty, which the supply bench adds
+build/logic/sar_cal_power.inc: logic/sar_cal.sv logic/power.py
+	mkdir -p build/logic
+	$(PYTHON) logic/power.py $@
 
 # the logic's self-checking bench and reset test, as signoff runs them
 logic-bench:

@@ -74,3 +74,40 @@ def test_datasheet_needs_its_markers(tmp_path):
     rows.main(["rows.py", str(folder), str(sheet), "a test run"])
     text = sheet.read_text()
     assert "stale table" not in text and "Figures from a test run." in text and text.endswith("tail\n")
+
+
+SAMPLED = [
+    {"name": "arm", "figure": "comparator.arm_crest_mv", "unit": "mV", "min": 55, "max": 85, "samples": 3},
+    {"name": "span", "figure": "idac_span.span_mv", "unit": "mV", "min": 12, "samples": 2},
+    {"name": "delay", "figure": "tracker.delay_max_us", "max": 2, "samples": 20},
+]
+
+
+def test_three_sigma_of_known_samples():
+    # the same three samples that signoff's own 3sigma statistic put at 71.05 and 82.14 mV
+    mean, sigma, low, high = rows.spread_of([78.363, 74.6768, 76.7494])
+    assert mean == pytest.approx(76.5964, abs=1e-3)
+    assert sigma == pytest.approx(1.8479, abs=1e-3)
+    assert (low, high) == (pytest.approx(71.053, abs=1e-2), pytest.approx(82.140, abs=1e-2))
+
+
+def test_statistics_group_by_point_and_judge_each_bound():
+    lines = rows.statistics(SAMPLED, rows.read_values(CASES / "rows_samples.csv"))
+    arm, span0, span1, delay = (cells(line) for line in lines[2:])
+    assert arm[:3] == ["arm", "tt", "3"] and arm[8] == "inside"
+    # 12.4 and 13.6 mV: mean 13.0, sigma 0.849, so mean - 3 sigma lies below the 12 mV minimum
+    assert span0[1] == "tt gain_sel=0" and span0[5] == "10.45" and span0[8] == "crosses the limit"
+    assert span1[1] == "tt gain_sel=1" and span1[2] == "2" and span1[8] == "inside"
+    assert delay[2] == "0" and delay[8] == "not run"
+
+
+def test_a_crossing_is_found_on_either_side_in_both_orders():
+    row = {"min": 55, "max": 85}
+    assert rows.crosses(row, 50, 80) and rows.crosses(row, 60, 90)
+    assert not rows.crosses(row, 60, 80)
+    assert rows.spread_of([1.0, 3.0])[2:] == rows.spread_of([3.0, 1.0])[2:]
+
+
+def test_one_sample_gives_no_sigma():
+    with pytest.raises(rows.RowsError):
+        rows.spread_of([76.0])
