@@ -399,7 +399,8 @@ def draw_row(canvas, row, y, strap_x, leaving, reach, x=RING + MARGIN + 0.6):
                 xs = kit_terms[index][key][0] if is_kit(slot) else stub_x(slot, x0, key)
                 left, right = spans.get(net, (xs, xs))
                 spans[net] = (min(left, xs), max(right, xs))
-        tracks[side] = pack([(left - 0.3, strap_x[net] + 0.35 if net in leaving else right + 0.3, net)
+        tracks[side] = pack([(min(left - 0.3, strap_x[net] - 0.35), max(right + 0.3, strap_x[net] + 0.35), net)
+                             if net in leaving else (left - 0.3, right + 0.3, net)
                              for net, (left, right) in spans.items()], leaving, strap_x)
     gate_bottom = y + len(tracks["down"]) * TRACK + 0.5 + foot
     first = {"down": gate_bottom - foot - 0.5, "up": gate_bottom - foot + height + 0.5}
@@ -468,7 +469,7 @@ def draw_arrays(canvas, arrays, width, strap_x, leaving, reach, y=0.0):
         extent[array["name"]] = (bottom, y)
         if array["well"] != "kit":
             draw_ring(canvas, array["well"], 0.0, bottom, width, y)
-            ring_x = width - RING / 2
+            ring_x = width - RING / 2 if strap_x[rail] > width else RING / 2
             canvas.box("via1", ring_x - 0.13, rail_y[0] - 0.13, ring_x + 0.13, rail_y[0] + 0.13)
         y += 2.5
     return y - 2.5, extent
