@@ -3,10 +3,11 @@
 are read from the cell files; placement, dummies and wiring are this script's own."""
 import math
 import re
+import sys
 
-from primitives import (MIM, MARGIN, RING, STRAP, Canvas, build, check_placed, draw_arrays,
-                        draw_mim, draw_straps, dummy, leaving_nets, mos_slot, pattern, resistor_slot, row_width,
-                        schematic, spread, strap_order)
+from primitives import (MIM, MARGIN, RING, STRAP, TRACK, Canvas, build, check_placed, draw_arrays, draw_mim,
+                        draw_straps, dummy, leaving_nets, mos_slot, pattern, resistor_slot, row_width, schematic,
+                        shifted, spread, strap_order)
 
 CELLS = ["circuits/core.spice", "circuits/preamp.spice", "circuits/idac.spice"]
 
@@ -80,9 +81,15 @@ def floorplan(devices):
 
     feedback = {"name": "feedback", "well": "p", "rows": [resistor_row(devices)]}
 
+    amp_p = {"name": "amplifier_p", "well": "n", "rows": [
+        pattern(devices, "dABBAd", {"A": named("xload")[:2], "B": named("xload")[2:]})
+        + misc(["xsleep_p", "xpark_mirror", "xpark_stage1", "xswitch_p"]),
+        pattern(devices, "dCCCCd", {"C": named("xdrive")}),
+    ]}
+
     amp_n = {"name": "amplifier_n", "well": "p", "rows": [
-        misc(["xsleep_n", "xpark_bias", "xswitch_n"]),
-        mirrored_row(devices, "xbias", [named("xsink"), named("xtail")], "xtail1"),
+        mirrored_row(devices, "xbias", [named("xsink"), named("xtail")], "xtail1")
+        + misc(["xsleep_n", "xpark_bias", "xswitch_n"]),
         pattern(devices, "dBAABd", {"A": named("xinp"), "B": named("xinn")}),
         pattern(devices, "dABBAd", {"A": named("xinp")[2:], "B": named("xinn")[2:]}),
     ]}
@@ -91,42 +98,103 @@ def floorplan(devices):
         devices, [bank("n", 4), bank("n", 3), bank("n", 2), bank("n", 1), named("xref_n"), named("xref_sink")],
         [("xhalf_n1", "xhalf_n2"), (bank("n", 0)[0], None)], "xunit_n4_1")}
 
-    pmos = {"name": "pmos", "well": "n", "rows": centroid_rows(
+    dac_p = {"name": "dac_p", "well": "n", "rows": centroid_rows(
         devices, [bank("p", 4), bank("p", 3), bank("p", 2), bank("p", 1), named("xref_p")],
-        [("xhalf_p1", "xhalf_p2"), (bank("p", 0)[0], None)], "xunit_p4_1") + [
-        misc(switches_p),
-        misc(["xsleep_p", "xpark_mirror", "xpark_stage1", "xswitch_p"]),
-        pattern(devices, "dABBAd", {"A": named("xload")[:2], "B": named("xload")[2:]}),
-        pattern(devices, "dCCCCd", {"C": named("xdrive")}),
-    ]}
-    return [feedback, amp_n, dac_n, pmos]
+        [("xhalf_p1", "xhalf_p2"), (bank("p", 0)[0], None)], "xunit_p4_1") + [misc(switches_p)]}
+    return [feedback, amp_p, amp_n], [dac_n, dac_p]
 
 
 # drawing
 
-def draw(ports, devices, arrays):
+def nets_of(arrays):
+    return {net for array in arrays for row in array["rows"] for slot in row
+            for side in ("up", "down") for net in slot[side].values()}
+
+
+def dac_order(ports, dac_n, dac_p, leaving):
+    """nets of the n array alone nearest it and those of the p array alone nearest that, the shared ones
+    between; fb lies between iref and vss"""
+    in_n, in_p = nets_of([dac_n]) & leaving, nets_of([dac_p]) & leaving
+    quiet = [net for net in ("iref", "fb", "vss") if net in in_n]
+    bias = sorted(net for net in in_n & in_p if net.endswith("bias"))
+    rails = [net for net in ("vdd",) if net in in_p - in_n]
+    shared = in_n & in_p - set(quiet + bias)
+    digital = [net for net in ports if net in shared] + sorted(net for net in shared if net not in ports)
+    placed = set(quiet + bias + rails + digital)
+    return sorted(in_n - in_p - placed) + quiet + digital + bias + rails + sorted(in_p - in_n - placed)
+
+
+def draw(ports, devices, amplifier, dacs):
     canvas = Canvas()
     mim = next(device for device in devices.values() if device["model"] == MIM)
-    leaving = leaving_nets(arrays, ports, mim["pins"])
+    leaving = leaving_nets(amplifier + dacs, ports, mim["pins"])
+    amp_nets = (nets_of(amplifier) & leaving) | set(mim["pins"])
+    dac_nets = nets_of(dacs) & leaving
 
-    # straps in columns to the right of the arrays
-    width = max(row_width(row) for array in arrays for row in array["rows"]) + 2 * (MARGIN + RING)
-    order = strap_order(ports, leaving, ANALOG_STRAPS)
+    # the amplifier's straps at the right edge; the dac's in a column between its two arrays
+    width = max(row_width(row) for array in amplifier for row in array["rows"]) + 2 * (MARGIN + RING)
+    order = strap_order(ports, amp_nets, ANALOG_STRAPS)
     strap_x = {net: width + 2.2 + k * STRAP for k, net in enumerate(order)}
     reach = {net: [] for net in order}
-    top, extent = draw_arrays(canvas, arrays, width, strap_x, leaving, reach)
 
-    # miller capacitor beside the narrow dac arrays, over their tracks, with its plates taken to the straps
-    mim_x = width - mim["w"] - 6.0
-    mim_y = extent["dac_n"][0] + 2.0
+    dac_n, dac_p = dacs
+    dac_width = {array["name"]: max(row_width(row) for row in array["rows"]) + 2 * (MARGIN + RING)
+                 for array in dacs}
+    inner = dac_order(ports, dac_n, dac_p, leaving)
+    inner_x = {net: dac_width["dac_n"] + 2.2 + k * STRAP for k, net in enumerate(inner)}
+    dac_p_x = inner_x[inner[-1]] + 2.2
+    if dac_p_x + dac_width["dac_p"] > width:
+        sys.exit("layout: the dac arrays and their straps are wider than the amplifier")
+
+    # feedback, amplifier pmos and nmos from the bottom, the dac above with its strap column
+    top, extent = draw_arrays(canvas, amplifier, width, strap_x, leaving, reach)
+    dac_y = top + 2.5
+    reach_n = {net: [] for net in inner}
+    reach_p = {net: [] for net in inner}
+    top_n, _ = draw_arrays(canvas, [dac_n], dac_width["dac_n"], inner_x, leaving, reach_n, y=dac_y)
+    scratch = Canvas()
+    top_p, _ = draw_arrays(scratch, [dac_p], dac_width["dac_p"], {net: x - dac_p_x for net, x in inner_x.items()},
+                           leaving, reach_p, y=dac_y)
+    canvas.lines += shifted(scratch, dac_p_x).lines
+    top = max(top_n, top_p)
+
+    # tracks from the two arrays at one height would short where they overlap in the strap column
+    for net_n, ys_n in reach_n.items():
+        for net_p, ys_p in reach_p.items():
+            if net_n != net_p and inner_x[net_p] - inner_x[net_n] < STRAP + 0.2 and \
+                    any(abs(a - b) < TRACK for a in ys_n for b in ys_p):
+                sys.exit(f"layout: dac tracks of {net_n} and {net_p} meet in the strap column")
+    inner_reach = {net: reach_n[net] + reach_p[net] for net in inner}
+
+    # nets of both halves join their two straps by m4 over the p array
+    ends = {}
+    inner_ends = {}
+    joined = sorted(amp_nets & dac_nets, key=order.index)
+    for k, net in enumerate(joined):
+        wire_y = dac_y + 2.0 + k * 1.6
+        canvas.box("m4", inner_x[net] - 0.3, wire_y - 0.5, strap_x[net] + 0.3, wire_y + 0.5)
+        for x in (inner_x[net], strap_x[net]):
+            canvas.box("via3", x - 0.16, wire_y - 0.16, x + 0.16, wire_y + 0.16)
+        ends[net] = [wire_y]
+        inner_ends[net] = [wire_y]
+
+    # miller capacitor beside the feedback row, between the row's leaving tracks below and above it
+    low, high = extent["feedback"]
+    tracks = sorted(y for net in reach for y in reach[net] if low < y < high)
+    _, below, above = max((b - a, a, b) for a, b in zip(tracks, tracks[1:]))
+    mim_x = row_width(amplifier[0]["rows"][0]) + 2 * (MARGIN + RING) + 0.6
+    mim_y = (below + above - mim["l"]) / 2
+    if above - below < mim["l"] + 1.0 or mim_x + mim["w"] + 2.0 > width + 2.0:
+        sys.exit("layout: the miller capacitor does not fit beside the feedback row")
     plates = list(zip(mim["pins"], draw_mim(canvas, mim_x, mim_y, mim["w"], mim["l"])))
     for net, (wire_y, wire_left) in plates:
         canvas.box("m4", wire_left, wire_y - 0.5, strap_x[net] + 0.3, wire_y + 0.5)
+        canvas.box("via3", strap_x[net] - 0.16, wire_y - 0.16, strap_x[net] + 0.16, wire_y + 0.16)
+        ends.setdefault(net, []).append(wire_y)
 
     # straps, ports at the top edge
-    draw_straps(canvas, order, strap_x, reach, ports, top, {net: [wire_y] for net, (wire_y, _) in plates})
-    for net, (wire_y, _) in plates:
-        canvas.box("via3", strap_x[net] - 0.16, wire_y - 0.16, strap_x[net] + 0.16, wire_y + 0.16)
+    draw_straps(canvas, order, strap_x, reach, ports, top, ends)
+    draw_straps(canvas, inner, inner_x, inner_reach, [net for net in ports if net not in joined], top, inner_ends)
 
     # fb is probed by the benches, so it is named in the top cell too
     low = min(reach["fb"])
@@ -136,9 +204,9 @@ def draw(ports, devices, arrays):
 
 def main():
     ports, devices = schematic("core", CELLS)
-    arrays = floorplan(devices)
-    check_placed(devices, arrays, [name for name, device in devices.items() if device["model"] == MIM])
-    build("core", draw(ports, devices, arrays))
+    amplifier, dacs = floorplan(devices)
+    check_placed(devices, amplifier + dacs, [name for name, device in devices.items() if device["model"] == MIM])
+    build("core", draw(ports, devices, amplifier, dacs))
 
 
 if __name__ == "__main__":
