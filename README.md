@@ -83,7 +83,9 @@ model row model_errors_typical_38db fails with 12,770 bit errors), and
 ready raised before cal falls (caught by logic_bench).
 
 The drawn core, in the same CI run: DRC clean with the kit's KLayout deck and Magic's rules, LVS of 257 devices and 17
-ports, 4,359 fF of extracted wiring, 39,973 um².
+ports, 4,359 fF of extracted wiring, 39,973 um². The core has since been compacted to 22,841 um² with 2,255 fF of
+wiring, from `signoff run signoff/core.toml` alone, which ended in SIGNOFF PASS (Core layout design notes, "Results");
+the channel configuration has not been run whole on it.
 
 ![core layout](doc/plots/core_layout.png)
 
