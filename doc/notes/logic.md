@@ -85,3 +85,36 @@ The planted fault tests/faults/ready_before_cal_falls.patch raises ready with th
 **ready after a short sleep or range pulse.** A sleep pulse of one to two clock periods while the channel was calibrated, a sleep pulse during the release step, or a change of gain_sel reverted within two clock periods let ready return high when the pin returned, for one or two clock periods, before the search restarted. The logic bench found it (a 2 us sleep pulse during the release step gave ready 3 us after sleep fell, with no calibration since, and a reverted gain_sel left ready high 1 ns after its second change). ready was gated by the raw pins only, and ready_reg falls only once the change has passed the two-stage synchroniser, three clock edges later. Two registers (slept, range_moved) now hold ready low from the first clock edge that sees the pin change until the synchroniser is quiet again, which comes one clock after the search has dropped ready_reg. The search and its timing are unchanged, so every channel transient calibrates at the same clock edges as before. After the fix, startup_ready on the schematic at tt gave ready 174.1 to 175.5 us after the reset and 174.4 to 175.4 us after the wake-up (`signoff sim signoff/channel.toml startup_ready --corner tt --schematic`).
 
 A pin pulse that falls between two clock edges is seen by neither the synchroniser nor these registers. ready then drops only for the length of the pulse and no calibration follows, so sleep and gain_sel must hold a new level for at least one clock period (4 us). The bench drives no such pulse.
+
+## Supply current of the logic
+
+sar_cal runs in d_cosim inside every channel transient and draws nothing from the simulated supply, so the
+supply bench adds its share. logic/power.py synthesises sar_cal with Yosys onto sky130_fd_sc_hd (175 cells,
+47 of them flip-flops, and one clkbuf_4 counted for the clock tree that the flow builds) and takes its
+figures from the kit's Liberty at ff, 1.95 V:
+
+| part | figure | source |
+|---|---|---|
+| leakage, every cell in its leakiest state, 100 C | 1.84 uA | ff_100C_1v95 |
+| leakage scaled to 80 C | 0.496 of the above | ln(I) = a - b/T through the netlist's leakage in the ff files at -40 C and 100 C |
+| clock, both edges of every flip-flop's clock pin, the clock net and its buffer, 250 kHz | 0.64 uA | ff_100C_1v95 |
+| data, one output transition of every cell each clock (0.28 ns, 11 fF at most) and the charge of every net it drives | 1.38 uA | ff_100C_1v95 |
+
+In sleep the registers hold and only the clock runs, so the sleep figure is the 80 C leakage and the clock,
+1.55 uA (2.48 uA with the leakage at 100 C). The active figure, 3.86 uA, takes everything at 100 C and
+is added at every corner. The supply bench prints its analog part (analog_active_ua, analog_sleep_ua)
+beside the totals that the rows judge. The 80 C leakage is an estimate: the kit has no ff Liberty
+between -40 C and 100 C, and a fit of this form through two points need not bound the true curve.
+
+### Failure met: the logic at transistor level
+
+The first version put the synthesised netlist, written as a SPICE subcircuit of the kit's cells, into the
+supply bench beside the d_cosim copy, fed from the same buffered inputs. Two things stopped it. Each run
+took about 5.5 minutes against 20 s, almost all of it ngspice expanding the kit cells' 2,000 transistors
+(74 s for the gate netlist alone) and loading them. And at ff, 80 C the kit's dfrtp_1 did not hold its
+state: with D tied high its output followed the clock, under gear at maximum steps of 0.05 to 0.5 us, with
+and without a clock buffer ahead of it, in the project's corner header and in the kit's own library file;
+it held under trap at 0.5 us, under gear at 0.02 us, and at ff, 27 C. The gate copy therefore drew a
+current that depended on the simulator's step. The same netlist, converted back to Verilog with the kit's
+functional models, passed the logic bench (0 failures), so the netlist was right. The Liberty figures
+above replaced it.
