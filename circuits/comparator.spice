@@ -1,22 +1,31 @@
 * arming comparator: thresholds at vref +/- iref*r, three-state latch, cmp at vref
 
 .subckt comparator_stage vdd vss inp inn nb sleep sleep_b out
-* nfet_01v8_lvt pair for common mode down to 0.83 V at ss_cold; out is high when inn > inp
-xtail tail nb off vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xtail_on off sleep_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xinp d1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xinn o1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xld d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xlo o1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* out is high when inn > inp
+xtail1 tail nb off vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two ibias units, 1 uA: the pair's gm sets the delay at the ramp
+xtail2 tail nb off vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xtail1
+xtail_on off sleep_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as wide as the two units
+xinp1 d1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ lvt for common mode down to 0.83 V at ss_cold; four 5/2 fingers a side, weak inversion
+xinp2 d1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ finger
+xinp3 d1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ finger
+xinp4 d1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ finger
+xinn1 o1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ finger
+xinn2 o1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ finger
+xinn3 o1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ finger
+xinn4 o1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ finger
+xld1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ two 2/16 fingers a side, strong inversion, so its gm and its share of the offset stay small
+xld2 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ finger
+xlo1 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ finger
+xlo2 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ finger
 
-* second stage at the load's density, twice its width, 0.5 uA
-xcs out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xsk out nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* second stage
+xcs out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ the mirror's W/L at the same current, so o1 trips at d1; a small gate, since o1 slews down from vdd at every crossing
+xsk out nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ one ibias unit, 0.5 uA
 
 * sleep parking
-xpo1 o1 sleep_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xpd1 d1 sleep_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xpout out sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xpo1 o1 sleep_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum switch
+xpd1 d1 sleep_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum switch
+xpout out sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum switch
 .ends
 
 .subckt comparator vdd vss in vref cal disarm ibias iref sleep cmp arm_crest arm_trough
@@ -24,27 +33,53 @@ xpout out sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps
 * sleep polarity
 xsinv sleep vss vss vdd vdd sleep_b sky130_fd_sc_hd__inv_1
 
-* ibias termination and tail bias, unit devices so narrow-width effects cancel
-xnb1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xnb2 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xnbs ibias sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* ibias termination and stage bias
+xnb1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit devices, so narrow-width effects cancel
+xnb2 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 0.5 uA a unit
+xnbs ibias sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ sleep clamp
 
-* iref termination, 0.5 uA threshold ladder
-xnr1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xnr2 iref iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xnrs iref sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xnlow vlow iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xnpd pd iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xppd pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xppds pd sleep_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xphigh vhigh pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* iref termination and the 0.5 uA ladder source and sink
+xnr1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2/16 units deep in strong inversion, for the match of the ladder current
+xnr2 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit
+xnrs iref sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ sleep clamp
+xnlow vlow iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ ladder sink, one unit
+xnpd pd iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ feeds the source diode, one unit
+xppd1 pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lvt, since a pfet_01v8 2/16 diode took 1.4 V at ss_cold and left xnpd in triode
+xppd2 pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ finger
+xppds pd sleep_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ sleep clamp
+xphigh1 vhigh pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ ladder source, the diode's size
+xphigh2 vhigh pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ finger
 
-* the ladder current is a resistor ratio times vref/R of the bias block, so the
-* 70 mV holds over corners; source and sink are matched, so vref carries no net current
-xrhigh vhigh vref vss sky130_fd_pr__res_high_po w=0.69 l=294
-xrlow vref vlow vss sky130_fd_pr__res_high_po w=0.69 l=294
-xcth vhigh vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xctl vlow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* the ladder current is a resistor ratio times vref/R of the bias block, so the threshold
+* holds over corners. Source and sink are matched, so vref carries no net current. Each side
+* is twelve equal segments for interleaving, sized for 68.6 mV, since the stages add about
+* 1 mV at the 5 mV/us ramp of the comparator bench
+xrh1 vhigh rh1 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
+xrh2 rh1 rh2 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
+xrh3 rh2 rh3 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
+xrh4 rh3 rh4 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
+xrh5 rh4 rh5 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
+xrh6 rh5 rh6 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
+xrh7 rh6 rh7 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
+xrh8 rh7 rh8 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
+xrh9 rh8 rh9 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
+xrh10 rh9 rh10 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
+xrh11 rh10 rh11 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
+xrh12 rh11 vref vss sky130_fd_pr__res_high_po w=0.69 l=23.12
+xrl1 vref rl1 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
+xrl2 rl1 rl2 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
+xrl3 rl2 rl3 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
+xrl4 rl3 rl4 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
+xrl5 rl4 rl5 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
+xrl6 rl5 rl6 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
+xrl7 rl6 rl7 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
+xrl8 rl7 rl8 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
+xrl9 rl8 rl9 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
+xrl10 rl9 rl10 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
+xrl11 rl10 rl11 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
+xrl12 rl11 vlow vss sky130_fd_pr__res_high_po w=0.69 l=23.12
+xcth vhigh vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ holds vhigh against the pair's kickback
+xctl vlow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as xcth
 
 * comparators: hi when in > vhigh, lo when in < vlow, cmp when in > vref
 xchi vdd vss vhigh in ibias sleep sleep_b hi comparator_stage
