@@ -207,11 +207,12 @@ def tap_slot():
 
 
 def kit_row(devices, names, up=(), every=12.0):
-    """kit cells abutted in one row, with a tap at each end and at least every so many um"""
+    """kit cells abutted in one row, with a tap at each end and at least every so many um; up names the
+    pins of every cell that take the upper tracks, or maps a cell's name to its own"""
     row = [tap_slot()]
     run = 0.0
     for name in names:
-        slot = kit_slot(devices, name, up)
+        slot = kit_slot(devices, name, up.get(name, ()) if isinstance(up, dict) else up)
         if run + slot["w"] > every:
             row.append(tap_slot())
             run = 0.0
@@ -294,18 +295,23 @@ def draw_resistor(canvas, slot, x0, bottom):
     return terminals
 
 
-def pin_point(model, pin, taken):
-    """an mcon place on a kit pin, between the rails and clear of the places already taken"""
+def pin_point(model, pin, taken, side=None):
+    """an mcon place on a kit pin, between the rails and clear of the places already taken. With a side,
+    the place lies as far as it can towards that side, and above or below every place in the same column
+    that leaves towards the other side, so that their m2 hops cannot meet"""
     low, high = 0.53, KIT_HEIGHT - 0.53
+    prefer = {None: lambda v: abs(v - 1.36), "up": lambda v: -v, "down": lambda v: v}[side]
     for rect in sorted(KIT_PINS[model][pin], key=lambda r: (r[2] - r[0]) * (r[3] - r[1]), reverse=True):
         x0, y0, x1, y1 = rect
         if x1 - x0 < 0.17 or min(y1, high) - max(y0, low) < 0.17:
             continue
         x = round((x0 + x1) / 2 / GRID) * GRID
-        for y in sorted((max(y0, low) + 0.085 + k * 0.05 for k in range(60)), key=lambda v: abs(v - 1.36)):
+        for y in sorted((max(y0, low) + 0.085 + k * 0.05 for k in range(60)), key=prefer):
             if y + 0.085 > min(y1, high):
                 continue
-            if all(abs(x - tx) >= 0.4 or abs(y - ty) >= 0.45 for tx, ty in taken):
+            clear = lambda tx, ty, other: abs(x - tx) >= 0.4 or abs(y - ty) >= 0.46 and (
+                side is None or other is None or other == side or (y > ty) == (side == "up"))
+            if all(clear(*place) for place in taken):
                 return x, round(y / GRID) * GRID
     sys.exit(f"layout: no contact place on {model} pin {pin}")
 
@@ -320,8 +326,8 @@ def draw_kit(canvas, slot, x0, bottom):
     exits = []
     for side, pins in (("up", slot["up"]), ("down", slot["down"])):
         for pin in pins:
-            px, py = pin_point(slot["model"], pin, taken)
-            taken.append((px, py))
+            px, py = pin_point(slot["model"], pin, taken, side)
+            taken.append((px, py, side))
             x, y = x0 + px, bottom + py
             ey = bottom + KIT_HEIGHT + KIT_EXIT if side == "up" else bottom - KIT_EXIT
             if any(abs(x - other) < 0.4 and side == other_side for other, other_side in exits):
@@ -399,7 +405,8 @@ def draw_row(canvas, row, y, strap_x, leaving, reach, x=RING + MARGIN + 0.6):
                 xs = kit_terms[index][key][0] if is_kit(slot) else stub_x(slot, x0, key)
                 left, right = spans.get(net, (xs, xs))
                 spans[net] = (min(left, xs), max(right, xs))
-        tracks[side] = pack([(left - 0.3, strap_x[net] + 0.35 if net in leaving else right + 0.3, net)
+        tracks[side] = pack([(min(left - 0.3, strap_x[net] - 0.35), max(right + 0.3, strap_x[net] + 0.35), net)
+                             if net in leaving else (left - 0.3, right + 0.3, net)
                              for net, (left, right) in spans.items()], leaving, strap_x)
     gate_bottom = y + len(tracks["down"]) * TRACK + 0.5 + foot
     first = {"down": gate_bottom - foot - 0.5, "up": gate_bottom - foot + height + 0.5}
@@ -450,9 +457,10 @@ def strap_order(ports, leaving, analog):
         sorted(net for net in leaving if net not in ports and net not in analog) + analog
 
 
-def draw_arrays(canvas, arrays, width, strap_x, leaving, reach, y=0.0):
+def draw_arrays(canvas, arrays, width, strap_x, leaving, reach, y=0.0, x0=0.0):
     """arrays from y upwards, each in its own ring with a tap stripe between rows; kit rows carry
-    their own taps and get no ring. Returns the top and the extent of every array"""
+    their own taps and get no ring. The arrays start at x0, and their tracks run to straps on either
+    side. Returns the top and the extent of every array"""
     extent = {}
     for array in arrays:
         bottom = y
@@ -461,14 +469,14 @@ def draw_arrays(canvas, arrays, width, strap_x, leaving, reach, y=0.0):
         rail_y = []
         for index, row in enumerate(array["rows"]):
             if index and array["well"] != "kit":
-                draw_stripe(canvas, array["well"], width, y)
-            y, track_y = draw_row(canvas, row, y, strap_x, leaving, reach)
+                draw_stripe(canvas, array["well"], width, y, x0)
+            y, track_y = draw_row(canvas, row, y, strap_x, leaving, reach, x0 + RING + MARGIN + 0.6)
             rail_y += [ty for (_, net), ty in track_y.items() if net == rail]
         y += MARGIN + RING
         extent[array["name"]] = (bottom, y)
         if array["well"] != "kit":
-            draw_ring(canvas, array["well"], 0.0, bottom, width, y)
-            ring_x = width - RING / 2
+            draw_ring(canvas, array["well"], x0, bottom, x0 + width, y)
+            ring_x = x0 + width - RING / 2 if strap_x[rail] > x0 else x0 + RING / 2
             canvas.box("via1", ring_x - 0.13, rail_y[0] - 0.13, ring_x + 0.13, rail_y[0] + 0.13)
         y += 2.5
     return y - 2.5, extent
@@ -504,12 +512,12 @@ def draw_ring(canvas, well, x0, y0, x1, y1):
         canvas.box("m1", left - 0.2, bottom - 0.2, right + 0.2, top + 0.2)
 
 
-def draw_stripe(canvas, well, width, y):
+def draw_stripe(canvas, well, width, y, x0=0.0):
     """tap across the array between two rows, joined to the ring by diffusion and li"""
     tap, contact = ("psd", "psc") if well == "p" else ("nsd", "nsc")
-    canvas.box(tap, RING / 2, y - 0.25, width - RING / 2, y + 0.25)
-    canvas.box("li", RING / 2, y - 0.165, width - RING / 2, y + 0.165)
-    canvas.box(contact, RING / 2, y - 0.085, width - RING / 2, y + 0.085)
+    canvas.box(tap, x0 + RING / 2, y - 0.25, x0 + width - RING / 2, y + 0.25)
+    canvas.box("li", x0 + RING / 2, y - 0.165, x0 + width - RING / 2, y + 0.165)
+    canvas.box(contact, x0 + RING / 2, y - 0.085, x0 + width - RING / 2, y + 0.085)
 
 
 def draw_mim(canvas, x0, y0, w, l):
