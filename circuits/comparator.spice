@@ -86,10 +86,6 @@ xchi vdd vss vhigh in ibias sleep sleep_b hi comparator_stage
 xclo vdd vss in vlow ibias sleep sleep_b lo comparator_stage
 xccm vdd vss vref in ibias zero_off zero_on zero comparator_stage
 
-* wire loads
-xcwin in vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcwref vref vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-
 * the search comparator runs only in cal: outside it the residual leaves in at its trip
 * point, where its output would sit at mid-rail and the kit buffers behind it conduct
 xcali cal vss vss vdd vdd cal_b sky130_fd_sc_hd__inv_1
