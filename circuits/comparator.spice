@@ -52,32 +52,32 @@ xphigh2 vhigh pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 as=0.58 ad=0.58 ps
 
 * the ladder current is a resistor ratio times vref/R of the bias block, so the threshold
 * holds over corners. Source and sink are matched, so vref carries no net current. Each side
-* is twelve equal segments for interleaving, sized for 68.6 mV, since the stages add about
-* 1 mV at the 5 mV/us ramp of the comparator bench
-xrh1 vhigh rh1 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
-xrh2 rh1 rh2 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
-xrh3 rh2 rh3 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
-xrh4 rh3 rh4 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
-xrh5 rh4 rh5 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
-xrh6 rh5 rh6 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
-xrh7 rh6 rh7 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
-xrh8 rh7 rh8 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
-xrh9 rh8 rh9 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
-xrh10 rh9 rh10 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
-xrh11 rh10 rh11 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
-xrh12 rh11 vref vss sky130_fd_pr__res_high_po w=0.69 l=23.12
-xrl1 vref rl1 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
-xrl2 rl1 rl2 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
-xrl3 rl2 rl3 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
-xrl4 rl3 rl4 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
-xrl5 rl4 rl5 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
-xrl6 rl5 rl6 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
-xrl7 rl6 rl7 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
-xrl8 rl7 rl8 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
-xrl9 rl8 rl9 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
-xrl10 rl9 rl10 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
-xrl11 rl10 rl11 vss sky130_fd_pr__res_high_po w=0.69 l=23.12
-xrl12 rl11 vlow vss sky130_fd_pr__res_high_po w=0.69 l=23.12
+* is twelve equal segments for interleaving. The taps sit near 66.5 mV, since the drawn stages
+* trip about 3.5 mV beyond them at the 5 mV/us ramp of the comparator bench
+xrh1 vhigh rh1 vss sky130_fd_pr__res_high_po w=0.69 l=22.19
+xrh2 rh1 rh2 vss sky130_fd_pr__res_high_po w=0.69 l=22.19
+xrh3 rh2 rh3 vss sky130_fd_pr__res_high_po w=0.69 l=22.19
+xrh4 rh3 rh4 vss sky130_fd_pr__res_high_po w=0.69 l=22.19
+xrh5 rh4 rh5 vss sky130_fd_pr__res_high_po w=0.69 l=22.19
+xrh6 rh5 rh6 vss sky130_fd_pr__res_high_po w=0.69 l=22.19
+xrh7 rh6 rh7 vss sky130_fd_pr__res_high_po w=0.69 l=22.19
+xrh8 rh7 rh8 vss sky130_fd_pr__res_high_po w=0.69 l=22.19
+xrh9 rh8 rh9 vss sky130_fd_pr__res_high_po w=0.69 l=22.19
+xrh10 rh9 rh10 vss sky130_fd_pr__res_high_po w=0.69 l=22.19
+xrh11 rh10 rh11 vss sky130_fd_pr__res_high_po w=0.69 l=22.19
+xrh12 rh11 vref vss sky130_fd_pr__res_high_po w=0.69 l=22.19
+xrl1 vref rl1 vss sky130_fd_pr__res_high_po w=0.69 l=22.19
+xrl2 rl1 rl2 vss sky130_fd_pr__res_high_po w=0.69 l=22.19
+xrl3 rl2 rl3 vss sky130_fd_pr__res_high_po w=0.69 l=22.19
+xrl4 rl3 rl4 vss sky130_fd_pr__res_high_po w=0.69 l=22.19
+xrl5 rl4 rl5 vss sky130_fd_pr__res_high_po w=0.69 l=22.19
+xrl6 rl5 rl6 vss sky130_fd_pr__res_high_po w=0.69 l=22.19
+xrl7 rl6 rl7 vss sky130_fd_pr__res_high_po w=0.69 l=22.19
+xrl8 rl7 rl8 vss sky130_fd_pr__res_high_po w=0.69 l=22.19
+xrl9 rl8 rl9 vss sky130_fd_pr__res_high_po w=0.69 l=22.19
+xrl10 rl9 rl10 vss sky130_fd_pr__res_high_po w=0.69 l=22.19
+xrl11 rl10 rl11 vss sky130_fd_pr__res_high_po w=0.69 l=22.19
+xrl12 rl11 vlow vss sky130_fd_pr__res_high_po w=0.69 l=22.19
 xcth vhigh vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ holds vhigh against the pair's kickback
 xctl vlow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as xcth
 

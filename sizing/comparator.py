@@ -5,8 +5,9 @@ import gmid
 TAIL_UA = 1.0
 LADDER_UA = 0.5
 VREF = 0.9
-# 70 mV less the stages' 1 mV at the comparator bench's ramp; the taps come out 0.4 to 0.8 mV above it at tt
-LADDER_MV = 68.6
+# 70 mV less what the extracted stages add at the comparator bench's 5 mV/us ramp (3.2 to 3.6 mV at
+# tt); the taps come out 0.4 to 0.8 mV above this figure
+LADDER_MV = 65.95
 IREF_R_OHM = 892e3
 SEGMENTS = 12
 
