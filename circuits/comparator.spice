@@ -96,14 +96,19 @@ xzoff zero_on vss vss vdd vdd zero_off sky130_fd_sc_hd__inv_1
 xclr1 cal disarm sleep vss vss vdd vdd clear_b sky130_fd_sc_hd__nor3_1
 xclr2 clear_b vss vss vdd vdd clear sky130_fd_sc_hd__inv_1
 
+* the stage outputs reach the latch through buffers: their own edges take up to 1 us, and
+* on such an edge ngspice flipped the latch into the other state within one time step
+xhis hi vss vss vdd vdd his sky130_fd_sc_hd__buf_1
+xlos lo vss vss vdd vdd los sky130_fd_sc_hd__buf_1
+
 * three-state latch; each set waits for the other state to reset, so crest and
 * trough are never high together
-xhib hi vss vss vdd vdd hi_b sky130_fd_sc_hd__inv_1
-xlob lo vss vss vdd vdd lo_b sky130_fd_sc_hd__inv_1
+xhib his vss vss vdd vdd hi_b sky130_fd_sc_hd__inv_1
+xlob los vss vss vdd vdd lo_b sky130_fd_sc_hd__inv_1
 xsetc hi_b state_t clear vss vss vdd vdd set_c sky130_fd_sc_hd__nor3_1
-xrstc lo clear vss vss vdd vdd rst_c sky130_fd_sc_hd__or2_1
+xrstc los clear vss vss vdd vdd rst_c sky130_fd_sc_hd__or2_1
 xsett lo_b state_c clear vss vss vdd vdd set_t sky130_fd_sc_hd__nor3_1
-xrstt hi clear vss vss vdd vdd rst_t sky130_fd_sc_hd__or2_1
+xrstt his clear vss vss vdd vdd rst_t sky130_fd_sc_hd__or2_1
 xlc1 rst_c state_c_b vss vss vdd vdd state_c sky130_fd_sc_hd__nor2_1
 xlc2 set_c state_c vss vss vdd vdd state_c_b sky130_fd_sc_hd__nor2_1
 xlt1 rst_t state_t_b vss vss vdd vdd state_t sky130_fd_sc_hd__nor2_1

@@ -18,10 +18,10 @@ KIT_UP = {"xsinv": ("Y",), "xcali": ("A",), "xzon": ("Y",), "xzoff": ("Y",), "xc
           "xhib": ("A",), "xlob": ("A",), "xsetc": ("Y",), "xsett": ("Y",), "xlc1": ("B",), "xlc2": ("A", "Y"),
           "xlt1": ("B",), "xlt2": ("A", "Y")}
 
-# the cells that hi drives sit in the crest stage's column, so that hi needs no strap in the other
-CREST_KIT = ["xhib", "xrstt"]
+# the buffer of hi sits in the crest stage's column, so that hi needs no strap in the other
+CREST_KIT = ["xhis", "xhib", "xrstt"]
 KIT_ORDER = ["xsinv", "xcali", "xzon", "xzoff", "xom", "xclr1", "xclr2", "xsetc", "xlc2", "xlc1", "xrstc", "xoc",
-             "xlob", "xsett", "xlt2", "xlt1", "xot"]
+             "xlos", "xlob", "xsett", "xlt2", "xlt1", "xot"]
 
 
 # placement

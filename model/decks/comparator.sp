@@ -9,14 +9,17 @@ model parameters: arming thresholds and cmp trip point, on a triangle of +/-0.3 
 vin in_src 0 pwl(0 {vref} 5u {vref-0.01} 25u {vref+0.01} 30u {vref}
 + {30u+0.3/slope} {vref+0.3} {30u+0.9/slope} {vref-0.3} {30u+1.2/slope} {vref})
 
-.option num_threads=1
+* gear, since with trap ngspice flipped the arming latch within one time step on a slow stage
+* edge, which left both states high
+.option num_threads=1 method=gear
 .tran 20n 280u
-.save v(in) v(vref) v(cmp) v(arm_crest) v(arm_trough)
+.save v(in) v(vref) v(in_src) v(vref_src) v(cmp) v(arm_crest) v(arm_trough)
 
-.meas tran cmp_rise find par('v(in)-v(vref)') when v(cmp)={vdd/2} rise=1 td=4u
+* levels are read on the sources, since a stage kicks in and vref by up to 3 mV as it switches
+.meas tran cmp_rise find par('v(in_src)-v(vref_src)') when v(cmp)={vdd/2} rise=1 td=4u
 .meas tran cmp_offset_mv param='1000*cmp_rise'
-.meas tran crest_at find par('v(in)-v(vref)') when v(arm_crest)={vdd/2} rise=1
+.meas tran crest_at find par('v(in_src)-v(vref_src)') when v(arm_crest)={vdd/2} rise=1
 .meas tran arm_crest_mv param='1000*crest_at'
-.meas tran trough_at find par('v(in)-v(vref)') when v(arm_trough)={vdd/2} rise=1
+.meas tran trough_at find par('v(in_src)-v(vref_src)') when v(arm_trough)={vdd/2} rise=1
 .meas tran arm_trough_mv param='-1000*trough_at'
 .end
