@@ -112,7 +112,7 @@ signoff on the image; Python packages from PyPI):
 |---|---|
 | `make decode` | decodes the 00000001101000001 record at typical, 38 dB range, 7 mVpp, 20 kb/s, and prints bit_errors and interval_error_pct |
 | `bash .ci/run` | the test command: installs the Python packages, builds the logic and the core's layout, runs pytest, then `signoff run signoff/core.toml` and `signoff run signoff/channel.toml`, each whole |
-| `make layout` | draws the core (preamp and idac) into build/layout/core.gds |
+| `make layout` | draws the core (preamp and idac) and the comparator into build/layout/core.gds and build/layout/comparator.gds |
 | `make flow` | runs sar_cal through the stock OpenROAD flow into build/flow and prints its slack and violations |
 | `make model` | runs the model's 100,000 random bits in both ranges and its agreement with the transistor channel at typical, and prints their figures |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI |
