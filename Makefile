@@ -33,7 +33,7 @@ tables:
 	$(PYTHON) sizing/gmid.py
 
 # the drawn blocks, each from its own script
-LAYOUTS := core bias
+LAYOUTS := core bias comparator
 .PHONY: layout
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
