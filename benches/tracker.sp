@@ -61,13 +61,21 @@ meas tran t_taket5 when trough_gap=10m fall=1 from=$&t_armt5
 let preset_us = 1e6*max(t_takec1-t_armc1, t_taket1-t_armt1)
 let window_us = 1e6*(t_pk1-t_armc1)
 
-* hold beyond in after the take-over of the 2 kb/s presets, where in moves least
+* take-over overshoot at the 2 kb/s arming, where in moves least: how far the image of hold
+* passes in within 3 us of the take-over, beyond the gap at which the loop then tracks (5 to
+* 15 us after it), so that the loop's own offset is left out
 let oc5 = t_takec5+3u
 let ot5 = t_taket5+3u
+let sc5a = t_takec5+5u
+let sc5b = t_takec5+15u
+let st5a = t_taket5+5u
+let st5b = t_taket5+15u
 meas tran crest_over min crest_gap from=$&t_takec5 to=$&oc5
 meas tran trough_over min trough_gap from=$&t_taket5 to=$&ot5
-let crest_overshoot_mv = -1e3*crest_over
-let trough_overshoot_mv = -1e3*trough_over
+meas tran crest_settled avg crest_gap from=$&sc5a to=$&sc5b
+meas tran trough_settled avg trough_gap from=$&st5a to=$&st5b
+let crest_overshoot_mv = 1e3*(crest_settled-crest_over)
+let trough_overshoot_mv = 1e3*(trough_settled-trough_over)
 
 * margins, and the loops' own errors while they follow the 2 kb/s pulses 15 us before
 * their extrema; a negative error leaves hold short of in and adds to the margin
@@ -81,6 +89,10 @@ let crest_margin_mv = 1e3*crest_m
 let trough_margin_mv = 1e3*trough_m
 let crest_loop_mv = -1e3*crest_e
 let trough_loop_mv = -1e3*trough_e
+* a loop that stops short of its tracking gap has no overshoot, and scores 0
+let crest_overshoot_share = max(0, crest_overshoot_mv)/crest_margin_mv
+let trough_overshoot_share = max(0, trough_overshoot_mv)/trough_margin_mv
+let overshoot_share = max(crest_overshoot_share, trough_overshoot_share)
 
 * delays after the extrema of in
 let crest_delay_us = 1e6*(t_c1-t_pk1)
@@ -132,6 +144,7 @@ echo "preset_us = $&preset_us"
 echo "window_us = $&window_us"
 echo "crest_overshoot_mv = $&crest_overshoot_mv"
 echo "trough_overshoot_mv = $&trough_overshoot_mv"
+echo "overshoot_share = $&overshoot_share"
 echo "crest_margin_mv = $&crest_margin_mv"
 echo "trough_margin_mv = $&trough_margin_mv"
 echo "crest_loop_mv = $&crest_loop_mv"
