@@ -28,7 +28,7 @@ tables:
 	$(PYTHON) sizing/gmid.py
 
 # the drawn blocks, each from its own script
-LAYOUTS := core
+LAYOUTS := core tracker
 .PHONY: layout
 layout: $(LAYOUTS:%=build/layout/%.gds)
 

@@ -66,7 +66,7 @@ xcinm crest_gate crest_top crest_tail vss sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.1
 xcld crest_diode crest_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=9 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ area for offset; W/L 8/9, since at 4/12 the 0.48 V crest was marked 2.08 us late at ss, 80 C, 1.62 V; its pole is split off by the direct path
 xclo crest_gate crest_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=9 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ matches xcld
 xcfol vdd crest_gate crest_drive vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 as=0.15 ad=0.15 ps=1.58 pd=1.58 $ small gate capacitance
-xctwin crest_gate crest_gate crest_drive vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 as=0.15 ad=0.15 ps=1.58 pd=1.58 $ same as the follower
+xctwin crest_gate crest_gate crest_drive vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ twice the follower: carries two thirds of the loop current, which keeps the gate node fast against its wiring
 
 * trough shifter: in shifted up by a pfet_01v8_lvt follower in its own well; the loop
 * sets hold to trough_top, the mark comparator sees trough_ref, one margin lower
@@ -98,7 +98,7 @@ xtod trough_sink trough_down vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=6 as=0.58
 xtns trough_sink trough_sink vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ area for offset; nfet, so its pole stays high
 xtos trough_gate trough_sink vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matches xtns
 xtfol vss trough_gate trough_drive vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.5 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ slews hold at ff_hot despite body bias
-xttwin trough_gate trough_gate trough_drive vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.5 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ same as the follower; leaks near 0.9 nA at ff_hot
+xttwin trough_gate trough_gate trough_drive vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1.5 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ twice the follower, as xctwin; its leakage sets the trough droop at ff_hot
 
 * mark comparators
 xmc vdd vss crest_ref in ibias sleep sleep_n crest_far tracker_comparator $ high once in is one margin below crest_top

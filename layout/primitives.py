@@ -229,6 +229,7 @@ def is_kit(slot):
 class Canvas:
     def __init__(self):
         self.lines = []
+        self.placed = []
 
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((x0, x1))
@@ -351,7 +352,7 @@ def pitch(slot):
         return RES_PITCH
     if is_kit(slot):
         return slot["w"]
-    return slot["w"] + GAP
+    return slot["w"] + GAP + slot.get("pad", 0.0)
 
 
 def row_width(row):
@@ -422,6 +423,7 @@ def draw_row(canvas, row, y, strap_x, leaving, reach, x=RING + MARGIN + 0.6):
             terminals = draw_kit(canvas, slot, x0, gate_bottom)
         else:
             terminals = draw_mos(canvas, slot, x0, gate_bottom)
+        canvas.placed.append((slot, x0, gate_bottom))
         for side in ("down", "up"):
             for key, net in slot[side].items():
                 tx, ty = terminals[key]
@@ -452,7 +454,8 @@ def strap_order(ports, leaving, analog):
 
 def draw_arrays(canvas, arrays, width, strap_x, leaving, reach, y=0.0):
     """arrays from y upwards, each in its own ring with a tap stripe between rows; kit rows carry
-    their own taps and get no ring. Returns the top and the extent of every array"""
+    their own taps and get no ring. An array with flush = "right" has its rows drawn against the
+    straps. Returns the top and the extent of every array"""
     extent = {}
     for array in arrays:
         bottom = y
@@ -462,7 +465,11 @@ def draw_arrays(canvas, arrays, width, strap_x, leaving, reach, y=0.0):
         for index, row in enumerate(array["rows"]):
             if index and array["well"] != "kit":
                 draw_stripe(canvas, array["well"], width, y)
-            y, track_y = draw_row(canvas, row, y, strap_x, leaving, reach)
+            if array.get("flush") == "right":
+                x = width - RING - MARGIN + 0.6 - row_width(row)
+                y, track_y = draw_row(canvas, row, y, strap_x, leaving, reach, x)
+            else:
+                y, track_y = draw_row(canvas, row, y, strap_x, leaving, reach)
             rail_y += [ty for (_, net), ty in track_y.items() if net == rail]
         y += MARGIN + RING
         extent[array["name"]] = (bottom, y)
