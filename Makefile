@@ -33,7 +33,7 @@ tables:
 	$(PYTHON) sizing/gmid.py
 
 # the drawn blocks, each from its own script
-LAYOUTS := core bias comparator
+LAYOUTS := core bias comparator tracker
 .PHONY: layout
 layout: $(LAYOUTS:%=build/layout/%.gds)
 

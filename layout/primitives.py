@@ -230,6 +230,7 @@ def is_kit(slot):
 class Canvas:
     def __init__(self):
         self.lines = []
+        self.placed = []
 
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((x0, x1))
@@ -357,7 +358,7 @@ def pitch(slot):
         return RES_PITCH
     if is_kit(slot):
         return slot["w"]
-    return slot["w"] + GAP
+    return slot["w"] + GAP + slot.get("pad", 0.0)
 
 
 def row_width(row):
@@ -429,6 +430,7 @@ def draw_row(canvas, row, y, strap_x, leaving, reach, x=RING + MARGIN + 0.6):
             terminals = draw_kit(canvas, slot, x0, gate_bottom)
         else:
             terminals = draw_mos(canvas, slot, x0, gate_bottom)
+        canvas.placed.append((slot, x0, gate_bottom))
         for side in ("down", "up"):
             for key, net in slot[side].items():
                 tx, ty = terminals[key]
@@ -460,7 +462,8 @@ def strap_order(ports, leaving, analog):
 def draw_arrays(canvas, arrays, width, strap_x, leaving, reach, y=0.0, x0=0.0):
     """arrays from y upwards, each in its own ring with a tap stripe between rows; kit rows carry
     their own taps and get no ring. The arrays start at x0, and their tracks run to straps on either
-    side. Returns the top and the extent of every array"""
+    side. An array with flush = "right" has its rows drawn against its right edge. Returns the top and
+    the extent of every array"""
     extent = {}
     for array in arrays:
         bottom = y
@@ -470,7 +473,11 @@ def draw_arrays(canvas, arrays, width, strap_x, leaving, reach, y=0.0, x0=0.0):
         for index, row in enumerate(array["rows"]):
             if index and array["well"] != "kit":
                 draw_stripe(canvas, array["well"], width, y, x0)
-            y, track_y = draw_row(canvas, row, y, strap_x, leaving, reach, x0 + RING + MARGIN + 0.6)
+            if array.get("flush") == "right":
+                x = x0 + width - RING - MARGIN + 0.6 - row_width(row)
+            else:
+                x = x0 + RING + MARGIN + 0.6
+            y, track_y = draw_row(canvas, row, y, strap_x, leaving, reach, x)
             rail_y += [ty for (_, net), ty in track_y.items() if net == rail]
         y += MARGIN + RING
         extent[array["name"]] = (bottom, y)
