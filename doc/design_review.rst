@@ -222,3 +222,81 @@ channel as built, and treated as review findings.
        synchroniser is quiet again; the search and its timing are unchanged.
      - Row logic_bench (checks ready_only_after_calibration, ready_drops_on_sleep,
        ready_drops_on_range) and its planted fault (ready raised before cal falls).
+
+
+Review of the model and logic landing
+-------------------------------------
+
+Findings of the reading of the landed channel with the drawn core (its run folders, the netlists and
+runs of the review's own), with those of the plan review for the steps beyond the specification that
+this work covers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - D1
+     - The arming thresholds passed 20 mismatch samples but not three sigma: crest mean 77.4 mV,
+       sigma 3.6 mV, mean plus three sigma 88 mV against 85 mV, and 6 to 7 mV above 70 mV at every
+       corner.
+     - risks the arming row on silicon
+     - The 6 to 7 mV was the stages' delay on the bench's ramp (their first-stage output slewed
+       across a large second-stage gate at 0.25 uA), and most of the spread came from the ladder's
+       own mirrors. Stage tails at 1 uA, a small second stage, longer ladder mirrors, the ladder in
+       12 segments a side, taps set for the drawn stages (Comparator design notes).
+     - Rows arm_crest_3sigma and arm_trough_3sigma (mean minus and plus three sigma of the
+       20 samples inside 55 to 85 mV: 64.4 to 76.2 and 65.3 to 75.7 mV, extracted comparator),
+       arm_crest, arm_trough and the comparator's own configuration at every corner; the
+       datasheet's mismatch table for every sampled row.
+   * - D2
+     - The tracker's mark delay over mismatch: mean 1.65 us, sigma 0.18 us, mean plus three sigma
+       2.18 us against 2 us; the crossing ff_hot_high_rc at 2.09 us.
+     - margin
+     - A faster mark comparator (loads 12/9, second stage 1/0.75); the drawn tracker's twins at
+       twice their followers.
+     - Row tracker_delay_3sigma: 2.11 us on the drawn tracker, every sample under 2 us (worst
+       1.92 us); open in signoff/pending. The crossing was not run again on the drawn tracker
+       (pending key crossing-tracker-delay).
+   * - D3
+     - The tracker's two loops are feedback amplifiers with no stability row; the take-over
+       overshoot was printed but held by nothing.
+     - the specification's check asks for each feedback amplifier's stability
+     - The overshoot as a share of each side's margin, and a loop bench that steps in by 2 mV and
+       30 mV while each side tracks a ramp.
+     - Rows tracker_overshoot (0.17 to 0.31 at the corners), tracker_loop_overshoot (0.02 to 0.12)
+       and tracker_overshoot_mismatch (sample 10 at 0.635 against 0.5, open in signoff/pending), all
+       on the extracted tracker. No loop-gain bench was written.
+   * - D4
+     - Held-out swipes and the tracker's dynamic state nodes (no fault).
+     - none
+     - None needed.
+     - Rows swipe_errors_38db, swipe_errors_28db and their interval rows at every corner.
+   * - D5
+     - two_cards ran at typical alone with a reason that no longer held; the README had no record
+       of the points per clock edge; four cell files gave no reason for their sizes.
+     - minor
+     - two_cards at every corner; the README's speed table; a reason beside each device or group
+       in preamp.spice, idac.spice, comparator.spice and bias.spice.
+     - Row two_cards at every corner; the README.
+   * - D6
+     - The supply rows left the calibration logic out, since it runs in d_cosim and draws nothing.
+     - the sleep row was judged on part of the channel
+     - logic/power.py takes the synthesised logic's leakage and clock and data energy from the
+       kit's Liberty at ff, 1.95 V, and the supply bench adds it: 1.55 uA in sleep (leakage scaled
+       from 100 C to 80 C, 2.48 uA unscaled) and 3.86 uA active. A transistor-level copy of the
+       gate netlist in the supply bench was tried and dropped (Calibration logic design notes).
+     - Rows sleep_current, active_current and active_current_corners with the logic counted.
+   * - D7
+     - A slow track-2 swipe at ss_cold had one trough marked at its arming, 324 us before its
+       extremum, while the output still fell at about 0.3 mV/us.
+     - blocks reading below 2 kb/s at ss_cold
+     - With D3; a bench of 0.15 V pulses at 0.4 kb/s.
+     - Rows tracker_slow_marks (1 at every corner, marks 40 to 62 us after their extrema) and
+       tracker_slow_marks_mismatch (samples 12 and 14 of 20 mark at their arming on the drawn
+       tracker, open in signoff/pending). The channel's own 0.4 kb/s record belongs with the
+       three-track macro and was not run.

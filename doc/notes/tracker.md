@@ -81,7 +81,7 @@ The tables hold tt, ss_cold and ff_hot with nominal passives only. With the earl
 
 ## Results
 
-All from the fresh-clone `bash .ci/run` recorded in the README, on the present sizes. Tracker bench, schematic (`signoff sim signoff/channel.toml tracker --samples 20` gives the same figures):
+From the fresh-clone `bash .ci/run` of the landing before the tracker was drawn, on the schematic of that landing, whose mark comparator and twins have since changed (see "Drawn tracker" for the present figures). Tracker bench, schematic:
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
@@ -120,6 +120,73 @@ The stretch rows at 3 mVpp (38 dB, 2 and 20 kb/s, tt) are among the 24 decode_lo
 
 The crossings of the ranges (Crossings, "Last run") meet every tracker row except tracker_delay at ff_hot_high_rc, 2.09 us for the 0.48 V trough (2.06 us before the tracker decks took KLU).
 
+## Drawn tracker
+
+layout/tracker.py draws the tracker through the shared layout primitives into build/layout/tracker.gds
+(`make layout`), reading devices, sizes and nets from circuits/tracker.spice, whose wire loads went
+with the drawing. Every matched group sits at the right end of its own row, next to the straps, and
+the n and p halves of each loop and of each mark comparator face each other across an n-well edge,
+so that the loop nodes' wiring stays short.
+
+| array | rows | matching |
+|---|---|---|
+| passive | the four margin resistors, the four shifter followers | margin resistors as interleaved segments with dummies, each shifter beside its replica in its own n-well island |
+| loops_n | bias and parking switches; the trough OTA's pair and nfet mirror; the crest OTA's pair, the crest follower and twin | each pair and mirror common-centroid with dummies |
+| loops_p | the crest OTA's loads; the trough OTA's pfet mirrors, the trough follower and twin; the pbias copies | loads common-centroid, pbias copies grouped about the diode |
+| compare_n, compare_p | the two mark comparators' pairs and loads, the state switches | each pair and load common-centroid |
+| logic | the 23 kit cells in one strip with its taps | at the top, away from the holds |
+
+The two 8 pF holds lie one above the other at the bottom left, with the state capacitors and the other
+MIM capacitors above them, all on one metal 3 sheet tied to vss, and each top plate reaches its strap
+on metal 5.
+
+All from `signoff run signoff/tracker.toml` and `signoff sim signoff/channel.toml tracker tracker_slow
+tracker_loop tracker_fine tracker_slow_fine -j 8` on the drawn tracker, with the comparator, the bias
+block and the core extracted too:
+
+| check | result |
+|---|---|
+| DRC, KLayout deck and Magic's full rules | no violation |
+| LVS | match |
+| area | 35,772 um2, against the 20,000 um2 of the plan |
+| wiring on crest_gate / trough_gate / crest_hold / trough_hold | 19.0 / 22.1 / 450 / 504 fF |
+
+| figure (extracted tracker) | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| delay_max_us | 1.67 | 1.70 | 1.58 | 2 |
+| asymmetry_us | 0.06 | -0.01 | 0.28 | +/-1 |
+| preset_us | 0.60 | 1.09 | 0.40 | 2.3 |
+| droop_mv_per_us | 0.011 | 0.005 | 0.182 | 0.2 |
+| overshoot_share (take-over at the 2 kb/s arming, of the margin) | 0.17 | 0.18 | 0.31 | 0.5 |
+| step_overshoot_share (tracker_loop, 2 mV and 30 mV steps on a ramp) | 0.05 | 0.02 | 0.12 | 0.5 |
+| crest / trough mark delay at 0.4 kb/s (tracker_slow, us) | 47.8 / 57.0 | 51.4 / 50.9 | 40.4 / 62.0 | 125 |
+| tracker_record_ua | 13.0 | 10.3 | 17.2 | 15 at tt |
+| tracker_sleep_na | 4.1 | 3.4 | 27.6 | |
+| largest mark shift at a quarter of the maximum step, 20 kb/s / 0.4 kb/s (us) | 0.027 / 0.081 | 0.009 / 0.017 | 0.046 / 0.122 | 0.1 / 1 |
+
+Over the 20 mismatch samples of the same run the mark delay has a mean of 1.63 us and a sigma of
+0.16 us (1.30 to 1.92 us), so mean plus three sigma is 2.11 us against 2 us, and the loop errors a sigma
+of 1.30 mV (crest) and 1.69 mV (trough). Three samples fail: sample 14 marks the 2 kb/s crest 66.7 us early,
+1.7 us after its take-over, and with sample 12 marks one 0.4 kb/s extremum at its arming; sample 10's
+take-over overshoot is 0.635 of its margin. These stand in signoff/pending. On the tracker's schematic the
+same samples pass except sample 7 at 0.4 kb/s and the three-sigma delay (2.07 us), so the wiring of the
+drawn block eats into the margin that the take-over leaves.
+
+The loop benches: tracker_loop steps in by 2 mV (linear) and 30 mV (slewing) while each side tracks a
+0.5 mV/us ramp and reads the overshoot of each loop after each step; tracker_slow gives the tracker one
+0.15 V crest and trough at 0.4 kb/s (bit cell 2.5 ms) against the real arming comparator, with a 1 us
+maximum step that tracker_slow_fine checks against a quarter of it. The tracker bench's overshoot is the
+excursion of the image of hold past in within 3 us of the 2 kb/s take-over, beyond the gap at which the
+loop then tracks, so that the loop's own offset is left out.
+
+### Failures met on the drawn tracker
+
+| version | what failed | cause | fix |
+|---|---|---|---|
+| first drawing, twins equal to their followers | take-over overshoot 0.67 of the margin at ff_hot (extracted) against 0.14 on the schematic | the wiring on the follower gate nodes slows the loop's inner pole | each twin twice its follower, so it carries two thirds of the loop current: 0.31 at ff_hot; the trough twin's leakage raises the droop at ff_hot to 0.18 mV/us |
+| the circuit of the last landing drawn | with every block extracted, 3 of 20 samples with early marks, 8 of 20 with an overshoot over half the margin, 0.61 at ff_hot | as above | the larger twins and the faster mark comparator (second stage 1/0.75, loads 12/9) |
+| ss_cold at 80 C with the comparator and the tracker extracted | the arming latch went from trough to crest within one time step at 347 us, with neither comparator output high, so the 2 kb/s crest was armed 185 us early | a numerical flip of the cross-coupled latch; the same deck runs clean with ngspice's model checks on, and with either block alone extracted | open (signoff/pending) |
+
 ## Two holds instead of one
 
 The architecture ("Arming and tracking") shares one hold capacitor and presets it at each change of arming state. A preset of that kind needs a pulse of defined length, and in the 2 kb/s channel runs, whose maximum step is 1 us, ngspice took 0.4 us steps across the arming edge. The 0.2 us preset ran out inside one step and never acted, so hold stayed on the crest side and troughs were lost (9 bit errors at tt and 16 at ff_hot, 38 dB, 4 mVpp, schematic, decode_long runs of that netlist). With one hold per side the preset is a level held for the whole inactive state, and it cannot be skipped. The cost is a second 8 pF capacitor (63 by 63 um) and the floor replica.
@@ -130,8 +197,9 @@ The architecture ("Arming and tracking") shares one hold capacitor and presets i
 |---|---|
 | margin reference | the margin follows the beta-multiplier ibias (4.4 mV at ss_cold to 5.9 mV at ff_hot). A vref/R output of the bias block for the tracker would hold it over the corners |
 | vref load | the floor replica takes about 0.6 uA from vref while awake |
-| mismatch headroom | the worst of 20 samples is 2.03 us against the 2 us delay limit (tracker_delay_mismatch, open), set by the crest loop's error of -4.3 mV in sample 2; it stayed at -4.2 to -4.3 mV with crest OTA loads of W=8 L=9, W=6 L=12 and W=12 L=9, and a margin 12% smaller (l = 15) gave 2.09 us |
-| trough follower at high R and C | the 0.48 V trough is marked 2.06 us late at ff_hot_high_rc; the follower and twin at W=0.84 gave 1.70 us but a droop of 0.19 mV/us at ff_hot against 0.2 |
+| mismatch headroom | on the drawn tracker every sample's delay is under 2 us (worst 1.92 us), but mean plus three sigma is 2.11 us, and three of 20 samples mark early or overshoot past half the margin (signoff/pending). The margin of about 5 mV against loop errors of 1.3 to 1.7 mV sigma leaves too little for the take-over; a larger margin lengthens the delay, so the loop error itself must shrink |
+| trough follower at high R and C | the 0.48 V trough was marked 2.06 us late at ff_hot_high_rc on the earlier schematic; the crossings were not run on the drawn tracker, whose trough twin is now W=0.84 (droop 0.18 mV/us at ff_hot) |
+| arming latch at ss_cold, 80 C | a numerical flip of the comparator's latch in one time step voids the tracker bench there (signoff/pending) |
 | simulator step | marks move by more than 0.1 us above a 0.25 us maximum step, so the channel decks at 20 kb/s take 0.25 us (channel design notes, "Maximum step of the decoding decks") |
 
 ## Failures met
