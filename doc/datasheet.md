@@ -113,7 +113,11 @@ calibrate runs.
 ## Sleep and wake
 
 sleep high cuts every bias branch and leaves no DC path; the sleep current row is judged at
-1.98 V, 80 C and fast transistors. When sleep falls the bias starts (row bias_startup) and a
+1.98 V, 80 C and fast transistors. The supply rows count the calibration logic, which runs in
+d_cosim and draws nothing in ngspice, from the kit's Liberty at ff, 1.95 V (logic/power.py, Calibration
+logic design notes): in sleep its leakage scaled from 100 C to 80 C and the clock, which keeps running,
+1.55 uA (2.48 uA with the leakage at 100 C); awake 3.86 uA at every corner, at 100 C. The 80 C
+leakage is an estimate from the kit's ff files at -40 C and 100 C, not a bound. When sleep falls the bias starts (row bias_startup) and a
 calibration follows, so ready rises about 176 us after sleep falls (row ready_after_wake). After a
 power-on reset the same holds from the rise of rst_n (row ready_after_reset).
 
@@ -183,11 +187,25 @@ settings and their reasons.
 
 ## Layout
 
-The preamplifier and the DAC are drawn as one core by layout/core.py, with common-centroid DAC
-arrays and input pair, dummies, guard rings and ports on metal. Every channel bench that holds the
-core simulates its extraction (capacitance only).
+Every analog block is drawn by its own script through the shared primitives in layout/primitives.py,
+and every channel bench that holds a block simulates its extraction (capacitance only). What lies in
+circuits/channel.spice itself (the head termination and switches, the RC ahead of the tracker, the kit
+cells at the logic interface and the wires between blocks) stays schematic, with estimated loads.
 
-![core layout](plots/core_layout.png)
+| block | script | area (um2) | plan | matching |
+|---|---|---|---|---|
+| core (preamp and idac) | layout/core.py | 22,841 | 20,000 | common-centroid input pair, load mirror and output stage rows; DAC unit arrays point-symmetric; feedback string segments about Rg |
+| comparator | layout/comparator.py | 17,851 | 6,000 | each stage's pair interdigitated with dummies; ladder in 12 interleaved segments a side |
+| tracker | layout/tracker.py | 35,772 | 20,000 | each OTA's pair and loads common-centroid; margin resistors interleaved; each shifter beside its replica |
+| bias | layout/bias.py | 5,820 | 6,000 | ratio-4 units and both mirrors common-centroid; resistor string with dummies |
+
+The areas are signoff's figures from the configurations' own runs (core.toml, comparator.toml,
+tracker.toml, bias.toml) in the run named under Results; the comparator and the tracker are over the
+plan's budget, since every row of the shared primitives takes its own tracks and every leaving net a
+full-height strap.
+
+![core layout](plots/core_layout.png) ![comparator layout](plots/comparator_layout.png)
+![tracker layout](plots/tracker_layout.png) ![bias layout](plots/bias_layout.png)
 
 ## Results
 
