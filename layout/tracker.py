@@ -5,7 +5,7 @@ own."""
 import sys
 
 from primitives import (MARGIN, MIM, RES, RING, STRAP, Canvas, build, draw_arrays, draw_straps, dummy,
-                        is_kit, kit_slot, leaving_nets, mos_slot, resistor_slot, row_width, schematic, tap_slot)
+                        is_kit, kit_row, leaving_nets, mos_slot, resistor_slot, row_width, schematic)
 
 CELLS = ["circuits/tracker.spice"]
 
@@ -106,20 +106,10 @@ def shifter_row(devices):
     return slots
 
 
-def kit_strip(devices, names, every=12.0):
-    """kit cells abutted with a tap at each end and at least every so many um; outputs take the
-    tracks above the row, except on nand2, whose pins only fit with its A input above"""
-    row = [tap_slot()]
-    run = 0.0
-    for name in names:
-        up = ("A",) if devices[name]["model"].endswith("nand2_1") else ("X", "Y")
-        slot = kit_slot(devices, name, up)
-        if run + slot["w"] > every:
-            row.append(tap_slot())
-            run = 0.0
-        row.append(slot)
-        run += slot["w"]
-    return row + [tap_slot()]
+def kit_strip(devices, names):
+    """outputs take the tracks above the row, except on nand2, whose pins only fit with its A input above"""
+    up = {name: ("A",) if devices[name]["model"].endswith("nand2_1") else ("X", "Y") for name in names}
+    return kit_row(devices, names, up)
 
 
 def floorplan(devices):
