@@ -300,3 +300,9 @@ this work covers.
        tracker_slow_marks_mismatch (samples 12 and 14 of 20 mark at their arming on the drawn
        tracker, open in signoff/pending). The channel's own 0.4 kb/s record belongs with the
        three-track macro and was not run.
+   * - D8
+     - The Datasheet's results and the README's summary gave a run made before the comparator,
+       tracker and bias were drawn.
+     - minor
+     - Both written again from the fresh-clone CI run of a57d7ca.
+     - The Datasheet's "Results".

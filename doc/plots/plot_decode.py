@@ -14,6 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 import decode  # noqa: E402
+from runs import drawn_blocks  # noqa: E402
 
 
 def main(argv):
@@ -40,7 +41,7 @@ def main(argv):
     bottom.set_xlabel("time (us)")
     bottom.set_yticks([])
     bottom.legend(loc="upper right", fontsize=8)
-    top.set_title(f"{record_name} record, {record['bitrate'] / 1e3:g} kb/s (core extracted, tt); "
+    top.set_title(f"{record_name} record, {record['bitrate'] / 1e3:g} kb/s ({drawn_blocks(folder)}, tt); "
                   "grey lines: head extrema", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=80)

@@ -22,7 +22,7 @@ import matplotlib.ticker  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "model"))
 import parameters  # noqa: E402
-from runs import core_netlist, run_folder  # noqa: E402
+from runs import drawn_blocks, run_folder  # noqa: E402
 
 RANGES = ((1, "38 dB (gain_sel 1)", "tab:blue"), (0, "28 dB (gain_sel 0)", "tab:orange"))
 COLUMNS = ("fastest_rate", "profile", "head_mvpp_slowest", "bit_errors", "interval_error_pct")
@@ -73,7 +73,7 @@ def main():
     netlists = set()
     for gain_sel, label, colour in RANGES:
         folder = run_folder(arguments.spec, "model_bits", arguments.corner, gain_sel)
-        netlists.add(core_netlist(folder))
+        netlists.add(drawn_blocks(folder))
         results.append((read_records(folder), label, colour, folder.name))
     if len(netlists) != 1:
         raise parameters.ParameterError(f"the two ranges were run on different netlists ({', '.join(netlists)})")
@@ -113,8 +113,8 @@ def main():
     figure.legend(handles, labels, loc="lower center", ncol=2, fontsize=7, frameon=False)
     runs = " and ".join(name for *_, name in results)
     figure.suptitle(f"Model of the channel, worst interval error of each record, {arguments.corner}, noise from .noise\n"
-                    f"swipe speed down to 80% within each record, block parameters simulated with the "
-                    f"{netlists.pop()}\nruns {runs}", fontsize=9)
+                    f"swipe speed down to 80% within each record, runs {runs}\n"
+                    f"block parameters simulated with {netlists.pop()}", fontsize=9)
     figure.tight_layout(rect=(0, 0.1, 1, 1))
     figure.savefig(arguments.output, dpi=100)
 

@@ -22,7 +22,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "model"))
 import parameters  # noqa: E402
-from runs import core_netlist  # noqa: E402
+from runs import drawn_blocks  # noqa: E402
 
 LIMITS = ROOT / "signoff/channel.limits.toml"
 ROW = "offset_trimmed"
@@ -84,7 +84,7 @@ def main():
     netlists = set()
     for gain_sel, label, colour in RANGES:
         table, folders = read_samples(arguments.spec, arguments.corner, gain_sel, count)
-        netlists.update(core_netlist(folder) for folder in folders)
+        netlists.update(drawn_blocks(folder) for folder in folders)
         results.append((table, label, colour))
     if len(netlists) != 1:
         raise parameters.ParameterError(f"the samples were run on different netlists ({', '.join(netlists)})")
@@ -110,8 +110,7 @@ def main():
     axes.grid(True, axis="y", lw=0.3)
     axes.legend(loc="upper right", fontsize=7)
     axes.set_title(f"Preamplifier output offset before and after calibration, {arguments.corner}, "
-                   f"{count} mismatch samples a range\ncalibrate bench, {netlists.pop()}, "
-                   "the other blocks from their schematics", fontsize=9)
+                   f"{count} mismatch samples a range\ncalibrate bench, {netlists.pop()}", fontsize=9)
     figure.tight_layout()
     figure.savefig(arguments.output, dpi=100)
 

@@ -31,3 +31,15 @@ def core_netlist(folder):
     if re.search(r"^\.subckt core\b", text, re.MULTILINE | re.IGNORECASE):
         return "core from its schematic"
     raise parameters.ParameterError(f"{path} holds no core")
+
+
+def drawn_blocks(folder):
+    """The blocks that the run simulated from their extraction, as a caption reads them."""
+    path = folder / "cells.spice"
+    if not path.exists():
+        raise parameters.ParameterError(f"{path} is missing")
+    drawn = re.findall(r"^\* (\w+), extracted", path.read_text(), re.MULTILINE)
+    if not drawn:
+        return "every block from its schematic"
+    named = drawn[0] if len(drawn) == 1 else f"{', '.join(drawn[:-1])} and {drawn[-1]}"
+    return f"{named} extracted"

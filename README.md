@@ -48,44 +48,55 @@ cells and units of head_mvpp by benches/stimulus.py (benches/stimuli/, generated
 
 ## Results
 
-The Datasheet holds every row of the specification and of the project with its
-limit and its worst figure at tt, ss_cold and ff_hot and over the fixed-seed mismatch samples,
-each marked as model, transistors (with the drawn core extracted, or a block bench on
-schematics), RTL or routed layout. Its figures and the summary below come from one fresh-clone
-`bash .ci/run` of the commit that fitted the model's tracker to its bench's rig with and without
-noise: `signoff run
-signoff/core.toml` (the drawn core alone) ended in SIGNOFF PASS, and `signoff run
-signoff/channel.toml` in SIGNOFF OPEN, with one row open in signoff/pending. Every channel bench
-that holds the core simulates its extracted layout; the comparator, tracker, bias and kit cells
-are simulated from their schematics, and so is preamp_loop, which opens the loop inside the
-preamplifier.
+The Datasheet holds every row of the specification and of the project with its limit and its
+worst figure at tt, ss_cold and ff_hot and over the fixed-seed mismatch samples, each marked as
+model, transistors, RTL or routed layout. Its figures and the summary below come from one
+fresh-clone `bash .ci/run` (empty HOME) of commit a57d7ca, with the core, bias, comparator and
+tracker all drawn. In that run `signoff run` ended in SIGNOFF PASS on signoff/core.toml,
+comparator.toml, tracker.toml and bias.toml, and in SIGNOFF OPEN on signoff/channel.toml. Every
+row of the specification is met, and six of the project's tracker rows are open in
+signoff/pending. Every channel bench simulates the four analog blocks from their extracted
+layouts. The channel's own netlist (head termination and switches, the filter ahead of the
+tracker, the kit cells at the logic interface and the wires between blocks) stays schematic, and
+preamp_loop and bias_loop simulate the block whose loop they open from its schematic.
 
 | row (specification) | limit | tt | worst | status |
 |---|---|---|---|---|
 | bit errors, long record, 20 kb/s at both range ends and 2 kb/s at the low end, both ranges | 0 | 0 | 0 at every corner | met |
-| interval error, 20 kb/s, 38 dB / 28 dB | 5% | 0.70% / 0.66% | 0.80% / 0.81% at ff_hot | met |
-| offset after calibration, 20 mismatch samples a range (before: 1.6 to 125.5 mV) | 35 mV | | 20.1 mV | met |
-| crest / trough arming threshold | 55 to 85 mV | 75.9 / 77.1 mV | 73.4 to 77.1 mV | met |
-| active supply current / sleep current at ff_hot | 100 uA / 2 uA | 44.8 uA | 0.093 uA | met |
+| interval error, 20 kb/s, 38 dB / 28 dB | 5% | 0.75% / 0.75% | 1.15% / 1.09% at ff_hot | met |
+| offset after calibration, 20 mismatch samples a range (before: 0.7 to 150.2 mV) | 35 mV | | 15.4 mV | met |
+| crest / trough arming threshold, 5 mV/us ramp | 55 to 85 mV | 70.0 / 70.0 mV | 68.6 to 70.4 mV over the corners, 64.4 to 76.2 mV at three sigma of mismatch | met |
+| active supply current / sleep current at ff_hot, calibration logic counted | 100 uA / 2 uA | 49.6 uA | 63.6 uA at ff_hot / 1.70 uA | met |
 | bit errors in 100,000 random bits a range, swipe speed changing by 20% (model) | 0 | 0 | 0 at every corner | met |
-| model against transistors, crest-to-trough intervals | 2% of a cell | 0.22% | 0.22% at tt | met |
+| model against transistors, crest-to-trough intervals | 2% of a cell | 0.27% | 1.58% at ff_hot | met |
 | calibration logic bench failures / unknown outputs after reset (RTL) | 0 / 0 | 0 / 0 | | met |
 | logic after the stock flow: setup / hold slack, violations (routed layout) | 0 ns, 0 | 3993.1 / 0.102 ns, 0 | | met |
-| preamplifier phase margin / bias settling | 45 deg / 50 us | 85.8 deg / 0.65 us | 84.6 deg / 0.70 us | met |
+| preamplifier phase margin / bias settling | 45 deg / 50 us | 85.5 deg / 0.76 us | 84.2 deg / 0.83 us | met |
 | input noise, 38 dB (stretch, .noise estimate) | 20 uVrms | 11.6 uVrms | | met |
-| tracker mark delay over 20 mismatch samples (project row) | 2 us | | 2.03 us in sample 2 | open |
 
-The planted faults, each run by the faults check of the same runs: in the core, a dummy joined into
-the input pair (caught by LVS); in the channel, the NMOS bank's sign switch on the wrong polarity,
-drawn again into the layout (caught by dac_span), the upper arming ladder segment drawn 594 um
-long in place of 294 um (the model's comparator run finds the crest threshold at 146 mV and the
-model row model_errors_typical_38db fails with 12,770 bit errors), and
-ready raised before cal falls (caught by logic_bench).
+The arming threshold rises on steeper slopes of the comparator's input. The open rows are the
+drawn tracker's over mismatch (marks at 2 kb/s and 0.4 kb/s, take-over overshoot, mark delay at
+three sigma) and its bench at slow transistors, 1.62 V and 80 C, which gives no value with the
+comparator and tracker both extracted. signoff/pending gives each best figure. It also lists two
+mismatch rows that every sample meets but whose three-sigma bounds cross their limits
+(dac_span_mismatch in the 28 dB range, tracker_asymmetry_mismatch), which no row judges yet.
 
-The drawn core, in the same CI run: DRC clean with the kit's KLayout deck and Magic's rules, LVS of 257 devices and 17
-ports, 4,359 fF of extracted wiring, 39,973 um². The core has since been compacted to 22,841 um² with 2,255 fF of
-wiring, from `signoff run signoff/core.toml` alone, which ended in SIGNOFF PASS (Core layout design notes, "Results");
-the channel configuration has not been run whole on it.
+The planted faults, each run by the faults check of the same run: in the core, a dummy joined into
+the input pair, and in the comparator, a ladder segment drawn short (both caught by LVS); in the
+channel, the NMOS bank's sign switch on the wrong polarity, drawn again into the layout (caught by
+dac_span), the upper arming ladder segments drawn 47.19 um long in place of 22.19 um (the model's
+comparator run finds the crest threshold at 141 mV and the model row model_errors_typical_38db
+fails with 7,418 bit errors), and ready raised before cal falls (caught by logic_bench).
+
+The four drawn blocks, in the same run: DRC clean with the kit's KLayout deck and Magic's rules
+(density and antenna rules were not run), and LVS clean.
+
+| block | devices, ports (LVS) | extracted wiring | area |
+|---|---|---|---|
+| core | 257, 17 | 2,255 fF | 22,841 um² |
+| comparator | 181, 12 | 1,371 fF | 17,851 um² |
+| tracker | 170, 10 | 4,482 fF | 35,772 um² |
+| bias | 45, 9 | 540 fF | 5,820 um² |
 
 ![core layout](doc/plots/core_layout.png)
 
@@ -94,9 +105,10 @@ doc/plots/plot_layout.py.
 
 The crossings of the ranges that the three corners do not reach (slow transistors hot, fast
 transistors cold at either supply, passives against transistors) run outside CI with `make
-crossings`; the Crossings document holds its last run. There, every row is met except the
-tracker's mark delay at ff_hot_high_rc, 2.09 us for the 0.48 V trough, which stands in
-signoff/pending under the project key crossing-tracker-delay.
+crossings`; the Crossings document holds its last run, made before the blocks were drawn. There,
+every row was met except the tracker's mark delay at ff_hot_high_rc, 2.09 us for the 0.48 V
+trough, which stands in signoff/pending under the project key crossing-tracker-delay. The
+crossings have not been run on the drawn blocks.
 
 ## Sign-off
 
@@ -129,11 +141,15 @@ Measured on this machine (8 cores), as a benchmark rather than a timed test:
 
 | what | figure | run |
 |---|---|---|
-| wall time of the whole CI run | 22 min 16 s | `bash .ci/run` in a fresh clone of the commit named under Results, with an empty HOME |
-| summed duration of the channel's 231 sign-off runs in that CI run | 148 min | each run folder's first to last file |
-| the same CI run of the commit that wrote the datasheet and README from it (docs and a make target only; every figure the same) | 24 min 7 s | the same |
-| the same CI run two and one commits earlier (the model's tracker then fitted to one noisy run; every transistor figure the same) | 19 min 18 s, 20 min 0 s | the same |
-| CPU time of a 20 kb/s long record at tt, before and after KLU | 78 s and 64 s | its run deck from an earlier CI run, run alone with one ngspice thread |
+| wall time of the whole CI run | 64 min 32 s | `HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` in a fresh clone of the commit named under Results |
+| CPU time of that run, user plus system | 459 min (27,295 s and 235 s) | the same |
+| the channel's spec check / faults check in that run | 3,401 s / 255 s | signoff's log of the same run |
+| CPU time of a 20 kb/s long record at tt, before and after KLU | 78 s and 64 s | its run deck from an earlier CI run, with the core alone drawn, run alone with one ngspice thread |
+
+The run is over the project's budget of 30 minutes on 8 cores and about 180 CPU minutes. On a
+machine of 2 cores it would need about 230 minutes, beyond the 120 minutes in which a CI run must
+end. The channel's spec check, with its benches on the four extracted blocks, takes 57 of the 64
+minutes.
 
 KLU, in the channel's and the tracker's decks, solves the channel's matrix about a fifth faster
 than ngspice's default solver with the same marks (the record above kept its 22 marks, 0 bit

@@ -22,7 +22,7 @@ The decoding records are not run at the crossings; they run at the three sign-of
 ## Last run
 
 `make crossings` on the commit that added the datasheet, whose circuits and benches are those of
-the CI run named in the README: KLU in the channel's and the tracker's decks, the RC ahead of the
+the fresh-clone CI run of e37114d: KLU in the channel's and the tracker's decks, the RC ahead of the
 tracker in the channel, and the comparator bench on its own rig file (schematic benches; the core
 extracted in idac_span, preamp_loop on the schematic as in the channel configuration). Figures as the run's own table and values.csv give them; a range is
 over the bench's gain_sel or ramp cases.

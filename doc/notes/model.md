@@ -48,7 +48,7 @@ and compares the intervals between successive marks.
 - The tracker's pole, margin and lag are fitted to the five marks a side of each of the two runs,
   with one noise seed. They are an equivalent circuit of the marking path, not its devices. Fitted
   to the noisy run alone they traded against each other (crest poles from 112 kHz to 10 MHz over
-  the six corner and range runs of one CI run). Fitted to both, in the CI run named in the README,
+  the six corner and range runs of one CI run). Fitted to both, in the fresh-clone CI run of 61f7f7a,
   the poles lie between 112 and 892 kHz, the margins between 3.5 and 4.3 mV and the lags within
   0.9 us, and the fit leaves at most 0.54 us between model and transistor marks (trough, ff_hot).
 - The arming time-out of the logic (1 ms without an arming change) is not modelled; the records
@@ -65,8 +65,8 @@ signal's band, against mark margins of 3 to 5 mV. Fix: the channel feeds the tra
 500 kohm and 6.4 pF RC (res_high_po and MIM, a pole near 46 kHz at typical), which leaves about
 0.9 mVrms at the tracker and delays both marks alike by about 3 us. The comparator still sees the
 preamplifier output, so arming and the calibration search are unchanged. With the filter the
-model gave 0 errors in both ranges at every corner. On transistors (fresh-clone CI run named in
-the README, core extracted) every record kept 0 bit errors. The worst interval error at the
+model gave 0 errors in both ranges at every corner. On transistors (fresh-clone CI run of
+61f7f7a, core extracted) every record kept 0 bit errors. The worst interval error at the
 corners went from 1.12% to 0.81%, and over the ten mismatch samples of the 38 dB range it rose
 from 1.33% to 2.22% (sample 6), under the specification's 5%. In that sample the troughs are
 marked 0.79 us later than the crests on average (5.47 and 6.26 us after the head's extrema),
@@ -77,7 +77,7 @@ longer time; that this accounts for the whole rise was not checked.
 Those 71 errors came from a tracker fitted to the noisy run alone, which put the crest side's pole
 at 3.5 MHz. Once the tracker was fitted to the clean and the noisy run together (poles of 112 to
 892 kHz), the same model without the filter (its pole set to 1 GHz, parameters of the tt, 38 dB
-run of the CI run named in the README) gave 0 bit errors in the 500 records, with a worst interval
+run of the fresh-clone CI run of 61f7f7a) gave 0 bit errors in the 500 records, with a worst interval
 error of 2.77% against 1.32% with the filter. The filter is kept for that margin against noise,
 at the cost of the rise over mismatch above; the channel was not run on transistors without it
 after the refit.
