@@ -125,7 +125,7 @@ signoff on the image; Python packages from PyPI):
 | command | what it does |
 |---|---|
 | `make decode` | decodes the 00000001101000001 record at typical, 38 dB range, 7 mVpp, 20 kb/s, and prints bit_errors and interval_error_pct |
-| `bash .ci/run` | the test command: installs the Python packages, builds the logic and the drawn blocks, runs pytest, then `signoff run` on signoff/core.toml, comparator.toml, tracker.toml, bias.toml and channel.toml, each whole |
+| `bash .ci/run` | the test command: installs the Python packages, builds the logic and the drawn blocks, runs pytest, prints signoff/pending, then `signoff run` on signoff/core.toml, comparator.toml, tracker.toml, bias.toml and channel.toml, each whole |
 | `make layout` | draws the core (preamp and idac), the comparator, the tracker and the bias block into build/layout/ |
 | `make flow` | runs sar_cal through the stock OpenROAD flow into build/flow and prints its slack and violations |
 | `make model` | runs the model's 100,000 random bits in both ranges and its agreement with the transistor channel at typical, and prints their figures |
