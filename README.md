@@ -144,12 +144,13 @@ Measured on this machine (8 cores), as a benchmark rather than a timed test:
 | wall time of the whole CI run | 64 min 32 s | `HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` in a fresh clone of the commit named under Results |
 | CPU time of that run, user plus system | 459 min (27,295 s and 235 s) | the same |
 | the channel's spec check / faults check in that run | 3,401 s / 255 s | signoff's log of the same run |
-| CPU time of a 20 kb/s long record at tt, before and after KLU | 78 s and 64 s | its run deck from an earlier CI run, with the core alone drawn, run alone with one ngspice thread |
+| the same CI run of 3418d12, which wrote the Datasheet and this README from it (documents, signoff/pending and a print in .ci/run; every figure the same) | 56 min 56 s, 396 CPU min (23,531 s and 208 s) | the same |
+| CPU time of a 20 kb/s long record at tt, before and after KLU | 78 s and 64 s | its run deck from a CI run before 0c01c24, which brought KLU in, with the core alone drawn, run alone with one ngspice thread |
 
-The run is over the project's budget of 30 minutes on 8 cores and about 180 CPU minutes. On a
-machine of 2 cores it would need about 230 minutes, beyond the 120 minutes in which a CI run must
-end. The channel's spec check, with its benches on the four extracted blocks, takes 57 of the 64
-minutes.
+Both runs are over the project's budget of 30 minutes on 8 cores and about 180 CPU minutes. On a
+machine of 2 cores they would need about 200 to 230 minutes, beyond the 120 minutes in which a CI
+run must end. The channel's spec check, with its benches on the four extracted blocks, takes 57 of
+the 64 minutes of the first.
 
 KLU, in the channel's and the tracker's decks, solves the channel's matrix about a fifth faster
 than ngspice's default solver with the same marks (the record above kept its 22 marks, 0 bit
