@@ -20,25 +20,27 @@ def run_folder(spec, bench, corner, gain_sel):
     return found[0]
 
 
-def core_netlist(folder):
-    """How the run's netlist holds the core, from the cells file that signoff wrote."""
+def cells_text(folder):
+    """The cells file that signoff wrote into the run folder."""
     path = folder / "cells.spice"
     if not path.exists():
         raise parameters.ParameterError(f"{path} is missing")
-    text = path.read_text()
+    return path.read_text()
+
+
+def core_netlist(folder):
+    """How the run's netlist holds the core."""
+    text = cells_text(folder)
     if re.search(r"^\* core, extracted", text, re.MULTILINE):
         return "extracted core"
     if re.search(r"^\.subckt core\b", text, re.MULTILINE | re.IGNORECASE):
         return "core from its schematic"
-    raise parameters.ParameterError(f"{path} holds no core")
+    raise parameters.ParameterError(f"{folder / 'cells.spice'} holds no core")
 
 
 def drawn_blocks(folder):
     """The blocks that the run simulated from their extraction, as a caption reads them."""
-    path = folder / "cells.spice"
-    if not path.exists():
-        raise parameters.ParameterError(f"{path} is missing")
-    drawn = re.findall(r"^\* (\w+), extracted", path.read_text(), re.MULTILINE)
+    drawn = re.findall(r"^\* (\w+), extracted", cells_text(folder), re.MULTILINE)
     if not drawn:
         return "every block from its schematic"
     named = drawn[0] if len(drawn) == 1 else f"{', '.join(drawn[:-1])} and {drawn[-1]}"
